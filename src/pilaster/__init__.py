@@ -1,0 +1,1 @@
+"""Matched SKY130 layout primitives"""

@@ -1,0 +1,29 @@
+"""Build every cell"""
+
+import argparse
+from pathlib import Path
+
+from pilaster import blocks, prims
+
+
+def build(out):
+    """Write the schematic, layout and placement record of every cell."""
+    out = Path(out)
+    cells = [blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))]
+    for cell in cells:
+        print(f"build {cell.name}", flush=True)
+        cell.write_spice(out / "spice" / f"{cell.name}.spice")
+        cell.write_gds(out / "gds" / f"{cell.name}.gds")
+        cell.write_placement(out / "gds" / f"{cell.name}.place.json")
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build every layout and netlist")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    build(args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Characterisation of simulated blocks"""

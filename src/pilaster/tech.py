@@ -1,0 +1,158 @@
+"""SKY130 technology data"""
+
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "sky130A"
+
+# GDS layer and datatype of each drawing, from libs.tech/klayout/tech/sky130A.map
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+}
+
+# Rule values the drawing needs, each found by its rule name and the
+# message text of the kit's Magic tech file or KLayout deck
+RULES = {
+    "diff/tap.1": ("magic", "Diffusion width <"),
+    "diff/tap.3": ("magic", "Diffusion spacing <"),
+    "poly.2": ("magic", "poly spacing <"),
+    "poly.4": ("magic", "poly spacing to Diffusion"),
+    "poly.7": ("magic", "N-Diffusion overhang of nFET"),
+    "poly.8": ("magic", "poly overhang of transistor <"),
+    "licon.1": ("magic", "poly contact width"),
+    "licon.2": ("magic", "Poly1 contact spacing"),
+    "licon.5a": ("magic", "N-diffusion overlap of N-diffusion contact < %d (licon.5a)"),
+    "licon.5c": ("magic", "N-diffusion overlap of N-diffusion contact < %d in one direction"),
+    "licon.7": ("magic", "P-tap overlap of P-tap contact"),
+    "licon.8": ("magic", "poly overlap of poly contact < %d (licon.8)"),
+    "licon.8a": ("magic", "poly overlap of poly contact < %d in one direction"),
+    "licon.11": ("magic", "Diffusion contact to gate <"),
+    "licon.14": ("magic", "poly contact spacing to diffusion"),
+    "li.1": ("magic", "Local interconnect width"),
+    "li.3": ("magic", "Local interconnect spacing"),
+    "li.5": ("magic", "Local interconnect overlap of diffusion contact"),
+    "mcon.1": ("magic", "mcon.width"),
+    "mcon.2": ("magic", "mcon.spacing"),
+    "met1.1": ("magic", "Metal1 width"),
+    "met1.4": ("magic", "Metal1 overlap of local interconnect contact < %d (met1.4)"),
+    "met1.5": ("magic", "Metal1 overlap of local interconnect contact < %d in one direction"),
+    "psd.5a": ("magic", "N-Diffusion to P-tap spacing < %d across butted junction (psd.5a)"),
+    "m1.2": ("klayout", "m1.2"),
+    "via.1a": ("klayout", "via.1a_a"),
+    "via.2": ("klayout", "via.2"),
+    "via.4a": ("klayout", "via.4a"),
+    "via.5a": ("klayout", "via.5a"),
+    "m2.1": ("klayout", "m2.1"),
+    "m2.2": ("klayout", "m2.2"),
+    "m2.4": ("klayout", "m2.4"),
+    "m2.5": ("klayout", "m2.5"),
+    "m2.6": ("klayout", "m2.6"),
+    "m1.6": ("klayout", "m1.6"),
+    "npc.1": ("klayout", "npc.1"),
+    "licon.4": ("klayout", "licon.4"),
+    "npc.grow": ("cif", "NPC"),
+    "nsdm.2": ("klayout", "nsdm.2"),
+    "psdm.2": ("klayout", "psdm.2"),
+}
+
+
+class KitError(RuntimeError):
+    """The kit or one of its facts is missing."""
+
+
+def kit_root(kit=KIT):
+    """Return the kit folder under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"no kit {kit} under {root}")
+    return path
+
+
+def magic_tech(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "magic" / f"{kit}.tech"
+
+
+def klayout_deck(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "klayout" / "drc" / f"{kit}_mr.drc"
+
+
+def model_library(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def _magic_rules(text):
+    """Map each message of the drc section to its value in um."""
+    # Join continued lines
+    text = re.sub(r"\\\n", " ", text)
+    section = re.search(r"^drc\s*$(.*?)^end\s*$", text, re.S | re.M)
+    if not section:
+        raise KitError("the Magic tech file has no drc section")
+
+    # Take the last number before the message
+    found = []
+    for line in section.group(1).splitlines():
+        match = re.search(r"\s(\d+)\s+(?:[a-z_]+\s+)*\"([^\"]*)\"", line)
+        if match:
+            found.append((match.group(2), int(match.group(1)) / 1000.0))
+    return found
+
+
+def _klayout_rules(text):
+    """Map each rule name of the deck to its value in um."""
+    found = []
+    for match in re.finditer(r'"([A-Za-z0-9_.]+)\s*:[^"]*?:\s*([0-9.]+)\s*um', text):
+        found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def _cif_grow(text, layer):
+    """Return the growth of a GDS layer around poly contacts in Magic's output style."""
+    match = re.search(rf"^\s*layer {layer} pc\s*\n\s*squares-grid[^\n]*\n\s*grow (\d+)", text, re.M)
+    return [int(match.group(1)) / 1000.0] if match else []
+
+
+@lru_cache(maxsize=None)
+def rules(kit=KIT):
+    """Return every rule value the drawing needs, in um."""
+    text_of_magic = magic_tech(kit).read_text()
+    magic = _magic_rules(text_of_magic)
+    klayout = _klayout_rules(klayout_deck(kit).read_text())
+    values = {}
+    for name, (source, key) in RULES.items():
+        if source == "magic":
+            hits = [value for message, value in magic
+                    if message.startswith(key) and f"({name})" in message]
+        elif source == "cif":
+            hits = _cif_grow(text_of_magic, key)
+        else:
+            hits = [value for rule, value in klayout if rule == key]
+        if not hits:
+            raise KitError(f"rule {name} not found in the kit's {source} rules")
+        values[name] = hits[0]
+    return values
+
+
+def rule(name, kit=KIT):
+    """Return one rule value in um."""
+    return rules(kit)[name]

@@ -1,0 +1,117 @@
+"""MOCD netlist and layout tests"""
+
+import re
+
+import numpy as np
+import pytest
+
+from pilaster import blocks, prims
+from pilaster.blocks.mocd import ladder_units
+
+
+def solve_ladder(units, word, bits=6, conductance=None):
+    """Solve the ladder as linear conductances with SUM and DUM at 0 V and 1 A into IN."""
+    conductance = conductance or {}
+    nodes = ["IN"] + [f"N{k}" for k in range(bits - 1)]
+    index = {name: i for i, name in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    out = {}
+    for name, left, gate, right in units:
+        on = gate == "VDD" or (gate.startswith("BN") and not word >> int(gate[2:]) & 1) \
+            or (gate.startswith("B") and not gate.startswith("BN") and word >> int(gate[1:]) & 1)
+        if not on:
+            continue
+        g = conductance.get(name, 1.0)
+        for a, b in ((left, right), (right, left)):
+            if a in index:
+                matrix[index[a], index[a]] += g
+                if b in index:
+                    matrix[index[a], index[b]] -= g
+        for a, b in ((left, right), (right, left)):
+            if b in ("SUM", "DUM") and a in index:
+                out.setdefault(b, []).append((index[a], g))
+    current = np.zeros(len(nodes))
+    current[index["IN"]] = 1.0
+    voltage = np.linalg.solve(matrix, current)
+    return sum(voltage[i] * g for i, g in out.get("SUM", []))
+
+
+def test_ladder_counts():
+    # Count the units of the plan
+    units = ladder_units(6)
+    switches = [u for u in units if u[3] in ("SUM", "DUM") and u[2] != "VDD"]
+    series = [u for u in units if u[0].startswith("R")]
+    print(f"{len(switches)} switch, {len(series)} series, {len(units) - len(switches) - len(series)} termination")
+    assert (len(switches), len(series), len(units)) == (12, 10, 23)
+
+
+@pytest.mark.parametrize("word", [0, 1, 21, 32, 42, 63])
+def test_ladder_divides_by_word(word):
+    # Solve the ladder with equal conductances
+    assert solve_ladder(ladder_units(6), word) == pytest.approx(word / 64, abs=1e-12)
+
+
+def test_wrong_msb_unit_moves_the_current():
+    # Make the MSB switch to SUM 2 % stronger
+    weak = solve_ladder(ladder_units(6), 32)
+    strong = solve_ladder(ladder_units(6), 32, conductance={"S5": 1.02})
+    assert strong == pytest.approx(1.02 / 2.02)
+    assert strong > weak
+
+
+def test_netlist_has_every_unit_once():
+    cell = blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))
+    text = cell.spice()
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    print(f"{len(lines)} devices")
+    assert len(lines) == 25
+    assert all("l=2 w=2" in line for line in lines)
+    assert " m=" not in text
+    assert text.splitlines()[1].split()[2:] == cell.ports
+
+
+def test_placement_record():
+    cell = blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))
+    row = cell.placement["rows"][0]
+    xs = [d["x"] for d in row["devices"]]
+    dummies = [d["x"] for d in row["dummies"]]
+
+    # Check dummies at both ends and one pitch
+    assert min(dummies) < min(xs) and max(dummies) > max(xs)
+    steps = np.diff(sorted(xs + dummies))
+    assert np.allclose(steps, row["pitch"])
+
+    # Check the ring encloses the row
+    ring = cell.placement["guard_rings"][0]
+    assert ring["kind"] == "p" and ring["net"] == "VSS"
+    assert ring["inner"][0] < min(dummies) and ring["inner"][2] > max(dummies) + row["unit"]["l"]
+
+
+def test_ports_labelled_on_metal():
+    cell = blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))
+    labels = set()
+    for layer in (cell.layout.layer(69, 5), cell.layout.layer(68, 5)):
+        for shape in cell.top.shapes(layer).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    assert labels == set(cell.ports)
+
+
+def test_unknown_device_fails():
+    with pytest.raises(ValueError):
+        prims.Unit("nokit_fet", w=2, l=2)
+
+
+def test_size_without_model_bin_fails():
+    with pytest.raises(ValueError):
+        prims.Unit("nfet_01v8", w=0.2, l=2)
+
+
+def test_coordinates_on_grid():
+    # Check every shape lies on the 5 nm grid
+    cell = blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))
+    for layer in cell.layout.layer_indexes():
+        for shape in cell.top.shapes(layer).each():
+            box = shape.bbox()
+            for value in (box.left, box.bottom, box.right, box.top):
+                assert value % 5 == 0, f"{value} nm off grid on layer {cell.layout.get_info(layer)}"

@@ -1,0 +1,44 @@
+"""Technology data tests"""
+
+import pytest
+
+from pilaster import tech
+
+
+def test_every_rule_found():
+    # Read every rule from the kit
+    values = tech.rules()
+    print(f"read {len(values)} rules")
+    assert set(values) == set(tech.RULES)
+    assert all(value > 0 for value in values.values())
+
+
+def test_known_values():
+    # Compare a few rules with the kit's published values
+    assert tech.rule("diff/tap.3") == pytest.approx(0.27)
+    assert tech.rule("poly.8") == pytest.approx(0.13)
+    assert tech.rule("licon.11") == pytest.approx(0.055)
+    assert tech.rule("via.5a") == pytest.approx(0.085)
+    assert tech.rule("npc.grow") == pytest.approx(0.1)
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(tech.KitError):
+        tech.rules("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(tech.KitError):
+        tech.kit_root()
+
+
+def test_garbled_magic_rules_fail():
+    with pytest.raises(tech.KitError):
+        tech._magic_rules("tech\n  format 35\nend\n")
+
+
+def test_magic_rule_parse():
+    # Parse a continued rule line
+    text = 'drc\n spacing pc alldiff 190 touching_illegal \\\n\t"poly contact spacing to diffusion < %d (licon.14)"\nend\n'
+    assert tech._magic_rules(text) == [("poly contact spacing to diffusion < %d (licon.14)", 0.19)]

@@ -1,0 +1,56 @@
+# pilaster
+
+pilaster draws matched SKY130 layout primitives with klayout.db from its own device geometry, and builds analog blocks from them. Each cell is described once as a circuit in Python, and the package writes its SPICE netlist and draws its layout from that description.
+
+## The design
+
+The first block is `mocd6`, a six-bit MOS-only current divider. It is an M-2M ladder of 23 nfet_01v8 units of W 2 um and L 2 um. Twelve units are switches, ten are series units and one terminates the ladder. They sit in one ladder row with an end dummy at each end, inside a p+ guard ring tied to VSS.
+
+You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench, and drive a current into IN. The current out of SUM is then I(SUM) = (word/64) I(IN), and DUM carries the rest. The input resistance at IN does not depend on the word.
+
+| Port | Description |
+|---|---|
+| IN | input current |
+| SUM | output, the weighted current |
+| DUM | output, the rest of the input current |
+| B5 to B0 | word bits at VDD logic levels, B5 is the MSB |
+| BN5 to BN0 | complements of B5 to B0 |
+| VDD | 1.8 V supply, gates of the series and termination units |
+| VSS | ground, substrate and guard ring |
+
+## The Python interface
+
+You build a block from its unit device and write its views.
+
+```python
+from pilaster import prims, blocks
+
+cell = blocks.mocd(bits=6, unit=prims.Unit('nfet_01v8', w=2, l=2))
+cell.write_spice('mocd6.spice')
+cell.write_gds('mocd6.gds')
+```
+
+## Set-up
+
+Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which it does not contain. You then use two commands from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | creates the virtual environment `.venv` with pilaster and its Python packages, then builds every layout and netlist into `build/` |
+| `make check` | runs the unit tests, the build and the sign-off, then prints `signoff/pending` |
+
+`make` writes the layouts to `build/gds/` with a placement record beside each one, and the netlists to `build/spice/`. `make check` fails when a test, the build or the sign-off fails. CI runs it through `.ci/run`, which first installs what a fresh machine lacks.
+
+## Sign-off
+
+`signoff run signoff/fir4.toml` judges DRC, LVS and extraction, and simulates the specification rows on the extracted netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds what is not met yet. `make check` prints that list after the run. Each run writes its reports to `build/signoff/fir4/`.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `src/pilaster` | the package with its technology data, device geometry, primitives, blocks and characterisation |
+| `benches` | the ngspice testbench decks |
+| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `tests` | the unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
+| `doc` | the user guide and the design review |
