@@ -1,11 +1,9 @@
 """MOCD netlist and layout tests"""
 
-import re
-
 import numpy as np
 import pytest
 
-from pilaster import blocks, prims
+from pilaster import blocks, prims, tech
 from pilaster.blocks.mocd import ladder_units
 
 
@@ -90,7 +88,7 @@ def test_placement_record():
 def test_ports_labelled_on_metal():
     cell = blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))
     labels = set()
-    for layer in (cell.layout.layer(69, 5), cell.layout.layer(68, 5)):
+    for layer in (cell.layout.layer(*tech.layer("met2_label")), cell.layout.layer(*tech.layer("met1_label"))):
         for shape in cell.top.shapes(layer).each():
             if shape.is_text():
                 labels.add(shape.text.string)

@@ -42,3 +42,23 @@ def test_magic_rule_parse():
     # Parse a continued rule line
     text = 'drc\n spacing pc alldiff 190 touching_illegal \\\n\t"poly contact spacing to diffusion < %d (licon.14)"\nend\n'
     assert tech._magic_rules(text) == [("poly contact spacing to diffusion < %d (licon.14)", 0.19)]
+
+
+def test_every_layer_found():
+    values = tech.layers()
+    print(f"read {len(values)} layers")
+    assert values["diff"] == (65, 20)
+    assert values["met2_label"] == (69, 5)
+
+
+def test_garbled_layer_properties_fail(monkeypatch, tmp_path):
+    # Point the kit at a layer file without the drawings
+    garbled = tmp_path / "sky130A.lyp"
+    garbled.write_text("<layer-properties><properties><name>diff.drawing 65-20</name></properties></layer-properties>\n")
+    monkeypatch.setattr(tech, "layer_properties", lambda kit=tech.KIT: garbled)
+    tech.layers.cache_clear()
+    try:
+        with pytest.raises(tech.KitError):
+            tech.layers()
+    finally:
+        tech.layers.cache_clear()

@@ -20,9 +20,12 @@ def snap(value):
     return math.ceil(round(value / GRID, 6)) * GRID
 
 
-def fit(span, size, space):
-    """Return how many cuts of one size fit in a span."""
-    return max(1, int(math.floor(round((span + space) / (size + space), 6))))
+def cuts(start, length, size, space, margin=0.0):
+    """Return the lower edge of every cut that fits, centred in a span."""
+    count = max(1, int(math.floor(round((length - 2 * margin + space) / (size + space), 6))))
+    span = count * size + (count - 1) * space
+    first = start + snap((length - span) / 2 - GRID / 2)
+    return [first + index * (size + space) for index in range(count)]
 
 
 class Canvas:
@@ -33,7 +36,7 @@ class Canvas:
         self.cell = cell
 
     def layer(self, name):
-        number, datatype = tech.LAYERS[name]
+        number, datatype = tech.layer(name)
         return self.layout.layer(number, datatype)
 
     def box(self, name, x0, y0, x1, y1):
@@ -60,8 +63,17 @@ class Terminal:
 
 
 @dataclass(frozen=True)
+class Drawn:
+    """The terminals of a drawn device, left to right."""
+
+    sources: list
+    drains: list
+    gate: Terminal
+
+
+@dataclass(frozen=True)
 class Mos:
-    """One MOS transistor of the package's own geometry."""
+    """One MOS transistor of the package's own geometry, W the total of its fingers."""
 
     kind: str
     w: float
@@ -73,8 +85,11 @@ class Mos:
             raise ValueError(f"unknown device {self.kind}")
         if self.kind != "nfet_01v8":
             raise NotImplementedError(f"{self.kind} has no geometry yet")
-        if self.w < 0.42 or self.l < 0.15 or self.fingers < 1:
-            raise ValueError(f"{self.kind} W {self.w} L {self.l} has no model bin")
+        if self.fingers < 1 or self.w / self.fingers < 0.42 or self.l < 0.15:
+            raise ValueError(f"{self.kind} W {self.w} L {self.l} in {self.fingers} fingers has no model bin")
+        for size in (self.w / self.fingers, self.l):
+            if abs(size / GRID - round(size / GRID)) > 1e-6:
+                raise ValueError(f"{self.kind} finger size {size:g} um is off the {GRID} um grid")
 
     @property
     def model(self):
@@ -86,80 +101,101 @@ class Mos:
 
     @property
     def contact_length(self):
-        """Diffusion from a gate edge to the outer edge of its contact."""
+        """Diffusion from a gate edge to the outer edge of an end contact."""
         r = tech.rules()
         return snap(r["licon.11"] + r["licon.1"] + r["licon.5c"])
 
     @property
+    def inner_length(self):
+        """Diffusion between two gates that holds one contact column."""
+        r = tech.rules()
+        return snap(2 * r["licon.11"] + r["licon.1"])
+
+    @property
     def width(self):
         """Diffusion length along the row."""
-        return self.fingers * self.l + (self.fingers + 1) * self.contact_length
+        return self.fingers * self.l + (self.fingers - 1) * self.inner_length + 2 * self.contact_length
+
+    def columns(self):
+        """Return the diffusion length of each contact column, left to right."""
+        return [self.contact_length] + [self.inner_length] * (self.fingers - 1) + [self.contact_length]
 
     def netlist_line(self, name, drain, gate, source, bulk):
         """Return the SPICE line of this device."""
-        w = self.w
-        sd = self.contact_length
-        area = round(w * sd, 6)
-        perimeter = round(2 * (w + sd), 6)
-        return (f"X{name} {drain} {gate} {source} {bulk} {self.model} "
-                f"l={self.l:g} w={w:g} nf={self.fingers} "
-                f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} "
-                f"nrd={round(sd / w, 6):g} nrs={round(sd / w, 6):g} sa=0 sb=0 sd=0")
+        finger = self.finger_width
+        lengths = self.columns()
+        area = {"s": 0.0, "d": 0.0}
+        perimeter = {"s": 0.0, "d": 0.0}
 
-    def draw(self, canvas, x, y, gate_contact=True):
+        # Sum the area and whole perimeter of source and drain columns
+        for index, length in enumerate(lengths):
+            side = "s" if index % 2 == 0 else "d"
+            area[side] += finger * length
+            perimeter[side] += 2 * (length + finger)
+        return (f"X{name} {drain} {gate} {source} {bulk} {self.model} "
+                f"l={self.l:g} w={self.w:g} nf={self.fingers} "
+                f"ad={round(area['d'], 6):g} as={round(area['s'], 6):g} "
+                f"pd={round(perimeter['d'], 6):g} ps={round(perimeter['s'], 6):g} "
+                f"nrd={round(self.contact_length / finger, 6):g} nrs={round(self.contact_length / finger, 6):g} "
+                f"sa=0 sb=0 sd=0")
+
+    def gate_x(self, x):
+        """Return the left edge of every gate of a device placed at x."""
+        return [x + index * (self.l + self.inner_length) for index in range(self.fingers)]
+
+    def draw(self, canvas, x, y):
         """Draw the device with its first gate's lower left corner at x, y.
 
-        Return the source, drain and gate terminals: the li strips of the
-        diffusion contacts and the li pad of the gate contact.
+        Return the li strips of the source and drain contact columns and the
+        li pad of the gate contacts, which sit on a poly bar above the diffusion.
         """
-        if self.fingers != 1:
-            raise NotImplementedError("one finger only")
         r = tech.rules()
-        w, l = self.w, self.l
-        sd = self.contact_length
+        w, l = self.finger_width, self.l
         cut = r["licon.1"]
+        gates = self.gate_x(x)
+        left_edge = x - self.contact_length
+        right_edge = gates[-1] + l + self.contact_length
 
-        # Draw diffusion, implant and gate
-        canvas.box("diff", x - sd, y, x + l + sd, y + w)
-        canvas.box("nsdm", x - sd - r["psd.5a"], y - r["psd.5a"], x + l + sd + r["psd.5a"], y + w + r["psd.5a"])
-        head = self.gate_head
-        canvas.box("poly", x, y - r["poly.8"], x + l, y + w + head)
+        # Draw diffusion, implant and gates
+        canvas.box("diff", left_edge, y, right_edge, y + w)
+        implant = r["psd.5a"]
+        canvas.box("nsdm", left_edge - implant, y - implant, right_edge + implant, y + w + implant)
+        for gate in gates:
+            canvas.box("poly", gate, y - r["poly.8"], gate + l, y + w + self.gate_head)
 
-        # Contact source and drain
-        terminals = []
-        count = fit(w - 2 * r["licon.5c"], cut, r["licon.2"])
-        span = count * cut + (count - 1) * r["licon.2"]
-        start = y + snap((w - span) / 2 - GRID / 2)
-        for left in (x - sd + r["licon.5c"], x + l + sd - r["licon.5c"] - cut):
-            for index in range(count):
-                bottom = start + index * (cut + r["licon.2"])
+        # Join the gates in a bar wide enough to hold a contact
+        center = (gates[0] + gates[-1] + l) / 2
+        half = max((gates[-1] + l - gates[0]) / 2, cut / 2 + r["licon.8"])
+        bar = (center - half, y + w + r["licon.14"] - r["licon.8a"], center + half, y + w + self.gate_head)
+        canvas.box("poly", *bar)
+
+        # Contact every source and drain column
+        rows = cuts(y, w, cut, r["licon.2"], margin=r["licon.5c"])
+        lefts = [left_edge + r["licon.5c"]]
+        lefts += [gate + l + r["licon.11"] for gate in gates[:-1]]
+        lefts += [right_edge - r["licon.5c"] - cut]
+        strips = []
+        for left in lefts:
+            for bottom in rows:
                 canvas.box("licon", left, bottom, left + cut, bottom + cut)
-            strip = (left, start - r["li.5"], left + cut, start + span + r["li.5"])
-            canvas.box("li", *strip)
-            terminals.append(Terminal(*strip))
+            strip = Terminal(left, rows[0] - r["li.5"], left + cut, rows[-1] + cut + r["li.5"])
+            canvas.box("li", strip.x0, strip.y0, strip.x1, strip.y1)
+            strips.append(strip)
 
-        # Contact the gate above the diffusion
+        # Contact the gate bar
         bottom = y + w + r["licon.14"]
-        count = fit(l - 2 * r["licon.8a"], cut, r["licon.2"])
-        span = count * cut + (count - 1) * r["licon.2"]
-        left = x + snap((l - span) / 2 - GRID / 2)
-        for index in range(count):
-            x0 = left + index * (cut + r["licon.2"])
+        columns = cuts(bar[0], bar[2] - bar[0], cut, r["licon.2"], margin=r["licon.8a"])
+        for x0 in columns:
             canvas.box("licon", x0, bottom, x0 + cut, bottom + cut)
+        left, right = columns[0], columns[-1] + cut
         margin = r["npc.grow"]
-        canvas.box("npc", left - margin, bottom - margin, left + span + margin, bottom + cut + margin)
-        pad = Terminal(left - r["li.5"], bottom, left + span + r["li.5"], bottom + cut)
+        canvas.box("npc", left - margin, bottom - margin, right + margin, bottom + cut + margin)
+        pad = Terminal(left - r["li.5"], bottom, right + r["li.5"], bottom + cut)
         canvas.box("li", pad.x0, pad.y0, pad.x1, pad.y1)
-        source, drain = terminals
-        return source, drain, pad
+        return Drawn(strips[0::2], strips[1::2], pad)
 
     @property
     def gate_head(self):
         """Poly above the diffusion that holds the gate contacts."""
         r = tech.rules()
         return snap(r["licon.14"] + r["licon.1"] + r["licon.8a"])
-
-    @property
-    def height(self):
-        """Extent from the bottom poly end to the top of the gate head."""
-        return tech.rule("poly.8") + self.w + self.gate_head

@@ -3,40 +3,32 @@
 from dataclasses import dataclass
 
 from pilaster import tech
-from pilaster.device import fit, snap
+from pilaster.device import cuts
 
 
 def contact_column(canvas, terminal, met1_width):
     """Put mcons along a vertical li strip and cover them with met1."""
     r = tech.rules()
     cut = r["mcon.1"]
-    length = terminal.y1 - terminal.y0
-    count = fit(length, cut, r["mcon.2"])
-    span = count * cut + (count - 1) * r["mcon.2"]
-    bottom = terminal.y0 + snap((length - span) / 2 - 0.0025)
+    rows = cuts(terminal.y0, terminal.y1 - terminal.y0, cut, r["mcon.2"])
     left = terminal.center_x - cut / 2
-    for index in range(count):
-        y0 = bottom + index * (cut + r["mcon.2"])
+    for y0 in rows:
         canvas.box("mcon", left, y0, left + cut, y0 + cut)
     half = met1_width / 2
-    return canvas.box("met1", terminal.center_x - half, bottom - r["met1.5"],
-                      terminal.center_x + half, bottom + span + r["met1.5"])
+    return canvas.box("met1", terminal.center_x - half, rows[0] - r["met1.5"],
+                      terminal.center_x + half, rows[-1] + cut + r["met1.5"])
 
 
 def contact_row(canvas, terminal):
     """Put mcons along a horizontal li pad and cover them with met1."""
     r = tech.rules()
     cut = r["mcon.1"]
-    length = terminal.x1 - terminal.x0
-    count = fit(length, cut, r["mcon.2"])
-    span = count * cut + (count - 1) * r["mcon.2"]
-    left = terminal.x0 + snap((length - span) / 2 - 0.0025)
+    columns = cuts(terminal.x0, terminal.x1 - terminal.x0, cut, r["mcon.2"])
     bottom = (terminal.y0 + terminal.y1) / 2 - cut / 2
-    for index in range(count):
-        x0 = left + index * (cut + r["mcon.2"])
+    for x0 in columns:
         canvas.box("mcon", x0, bottom, x0 + cut, bottom + cut)
-    return canvas.box("met1", left - r["met1.5"], bottom - r["met1.4"],
-                      left + span + r["met1.5"], bottom + cut + r["met1.4"])
+    return canvas.box("met1", columns[0] - r["met1.5"], bottom - r["met1.4"],
+                      columns[-1] + cut + r["met1.5"], bottom + cut + r["met1.4"])
 
 
 @dataclass

@@ -7,25 +7,25 @@ from pathlib import Path
 
 KIT = "sky130A"
 
-# GDS layer and datatype of each drawing, from libs.tech/klayout/tech/sky130A.map
+# Kit layer of each drawing the package uses, looked up in libs.tech/klayout/tech/sky130A.lyp
 LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "npc": (95, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "li": (67, 20),
-    "li_label": (67, 5),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "met1_pin": (68, 16),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "met2_label": (69, 5),
-    "met2_pin": (69, 16),
+    "diff": "diff.drawing",
+    "tap": "tap.drawing",
+    "poly": "poly.drawing",
+    "licon": "licon1.drawing",
+    "npc": "npc.drawing",
+    "nsdm": "nsdm.drawing",
+    "psdm": "psdm.drawing",
+    "li": "li1.drawing",
+    "li_label": "li1.label",
+    "mcon": "mcon.drawing",
+    "met1": "met1.drawing",
+    "met1_label": "met1.label",
+    "met1_pin": "met1.pin",
+    "via1": "via.drawing",
+    "met2": "met2.drawing",
+    "met2_label": "met2.label",
+    "met2_pin": "met2.pin",
 }
 
 # Rule values the drawing needs, each found by its rule name and the
@@ -97,6 +97,10 @@ def klayout_deck(kit=KIT):
     return kit_root(kit) / "libs.tech" / "klayout" / "drc" / f"{kit}_mr.drc"
 
 
+def layer_properties(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "klayout" / "tech" / f"{kit}.lyp"
+
+
 def model_library(kit=KIT):
     return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 
@@ -130,6 +134,27 @@ def _cif_grow(text, layer):
     """Return the growth of a GDS layer around poly contacts in Magic's output style."""
     match = re.search(rf"^\s*layer {layer} pc\s*\n\s*squares-grid[^\n]*\n\s*grow (\d+)", text, re.M)
     return [int(match.group(1)) / 1000.0] if match else []
+
+
+def _kit_layers(text):
+    """Map each kit layer name of the layer properties to its GDS layer and datatype."""
+    return {match.group(1): (int(match.group(2)), int(match.group(3)))
+            for match in re.finditer(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text)}
+
+
+@lru_cache(maxsize=None)
+def layers(kit=KIT):
+    """Return the GDS layer and datatype of every drawing the package uses."""
+    found = _kit_layers(layer_properties(kit).read_text())
+    missing = [kit_name for kit_name in LAYERS.values() if kit_name not in found]
+    if missing:
+        raise KitError(f"layers {', '.join(missing)} not found in the kit's layer properties")
+    return {name: found[kit_name] for name, kit_name in LAYERS.items()}
+
+
+def layer(name, kit=KIT):
+    """Return the GDS layer and datatype of one drawing."""
+    return layers(kit)[name]
 
 
 @lru_cache(maxsize=None)

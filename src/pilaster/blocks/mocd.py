@@ -72,7 +72,9 @@ def mocd(bits=6, unit=None):
     # Connect every unit by one stub a terminal
     strip = 2 * tech.rule("met1.4") + tech.rule("mcon.1")
     for device, (_name, left_net, gate_net, right_net) in zip(placed, row.devices):
-        for terminal, net in ((device.source, left_net), (device.drain, right_net)):
+        terminals = [(terminal, left_net) for terminal in device.sources]
+        terminals += [(terminal, right_net) for terminal in device.drains]
+        for terminal, net in terminals:
             metal = contact_column(canvas, terminal, strip)
             below.stub(canvas, net, terminal.center_x, metal.top, SIGNAL_WIDTH)
         metal = contact_row(canvas, device.gate)

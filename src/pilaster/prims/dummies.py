@@ -18,14 +18,14 @@ class EndDummies:
         slots = row.slots(1)
         placed = []
         for name, slot in (("DUMMY_LEFT", slots[0]), ("DUMMY_RIGHT", slots[-1])):
-            source, drain, gate = self.unit.draw(canvas, x + slot, y)
-            placed.append(Placed(name, x + slot, source, drain, gate, "dummy"))
+            drawn = self.unit.draw(canvas, x + slot, y)
+            placed.append(Placed(name, x + slot, drawn.sources, drawn.drains, drawn.gate, "dummy"))
         return placed
 
     def tie(self, canvas, placed, bottom, top):
         """Run li from every dummy terminal to the ring's li at bottom and top."""
         for dummy in placed:
-            for terminal in (dummy.source, dummy.drain):
+            for terminal in dummy.sources + dummy.drains:
                 canvas.box("li", terminal.x0, bottom, terminal.x1, terminal.y1)
             gate = dummy.gate
             canvas.box("li", gate.x0, gate.y0, gate.x1, top)

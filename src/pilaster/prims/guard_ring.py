@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from pilaster import tech
-from pilaster.device import Terminal, fit, snap
+from pilaster.device import Terminal, cuts
 from pilaster.route import contact_column
 
 
@@ -50,13 +50,8 @@ class GuardRing:
         for ax0, ay0, ax1, ay1 in sides:
             horizontal = (ax1 - ax0) > (ay1 - ay0)
             length = (ax1 - ax0) if horizontal else (ay1 - ay0)
-            start_edge = ax0 if horizontal else ay0
-            usable = length - 2 * r["licon.7"]
-            count = fit(usable, cut, space)
-            span = count * cut + (count - 1) * space
-            start = start_edge + snap((length - span) / 2 - 0.0025)
-            for index in range(count):
-                offset = start + index * (cut + space)
+            start = ax0 if horizontal else ay0
+            for offset in cuts(start, length, cut, space, margin=r["licon.7"]):
                 if horizontal:
                     cy = (ay0 + ay1) / 2 - cut / 2
                     canvas.box("licon", offset, cy, offset + cut, cy + cut)

@@ -12,8 +12,8 @@ class Placed:
 
     name: str
     x: float
-    source: object
-    drain: object
+    sources: list
+    drains: list
     gate: object
     role: str
 
@@ -47,8 +47,8 @@ class LadderRow:
         self.placed = []
         for index, (name, _left, _gate, _right) in enumerate(self.devices):
             gate_x = x + (index + dummies) * self.pitch
-            source, drain, gate = self.unit.draw(canvas, gate_x, y)
-            self.placed.append(Placed(name, gate_x, source, drain, gate, "matched"))
+            drawn = self.unit.draw(canvas, gate_x, y)
+            self.placed.append(Placed(name, gate_x, drawn.sources, drawn.drains, drawn.gate, "matched"))
 
         # Merge the implant over every slot, because the gaps between units are narrower than nsdm spacing
         enclosure = tech.rule("psd.5a")

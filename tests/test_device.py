@@ -1,0 +1,61 @@
+"""Device geometry tests"""
+
+import klayout.db as db
+import pytest
+
+from pilaster import tech
+from pilaster.device import Canvas, Mos
+
+
+def drawn(mos):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("device")
+    return layout, cell, mos.draw(Canvas(layout, cell), 0.0, 0.0)
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+
+def test_netlist_line_of_one_finger():
+    # Compare with the extent drawn
+    line = Mos("nfet_01v8", 2, 2).netlist_line("M1", "d", "g", "s", "b")
+    print(line)
+    assert line.startswith("XM1 d g s b sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ")
+    assert "ad=0.57 as=0.57 pd=4.57 ps=4.57" in line
+
+
+def test_netlist_line_of_four_fingers():
+    # Count three source columns and two drain columns of 1 um each
+    line = Mos("nfet_01v8", 4, 0.15, 4).netlist_line("M1", "d", "g", "s", "b")
+    print(line)
+    assert "ad=0.56 as=0.85" in line
+    assert "pd=5.12 ps=7.7" in line
+
+
+@pytest.mark.parametrize("w, l, fingers", [(2, 2, 1), (4, 0.15, 4), (9, 1, 3), (0.42, 0.15, 1)])
+def test_drawn_channel_matches_size(w, l, fingers):
+    mos = Mos("nfet_01v8", w, l, fingers)
+    layout, cell, terminals = drawn(mos)
+
+    # Measure the gate area and the diffusion length
+    gate = region(layout, cell, "diff") & region(layout, cell, "poly")
+    print(f"W {w} L {l} nf {fingers}: gate area {gate.area() * 1e-6:.4f} um2")
+    assert gate.area() * 1e-6 == pytest.approx(w * l, rel=1e-6)
+    assert region(layout, cell, "diff").bbox().width() * 1e-3 == pytest.approx(mos.width)
+
+    # Count the contact columns
+    assert len(terminals.sources) == fingers // 2 + 1
+    assert len(terminals.drains) == (fingers + 1) // 2
+    assert len(region(layout, cell, "poly")) == 1
+
+
+def test_finger_off_grid_fails():
+    with pytest.raises(ValueError):
+        Mos("nfet_01v8", 10, 1, 3)
+
+
+def test_pfet_has_no_geometry_yet():
+    with pytest.raises(NotImplementedError):
+        Mos("pfet_01v8", 2, 2)
