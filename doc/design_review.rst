@@ -94,3 +94,8 @@ A second review read the plan and the specification and raised two cases without
      - yes, and larger than the case estimated
      - A single-device ngspice operating point of nfet_01v8 W 1 L 0.15, gate at 1.8 V, ends near 0.40 V, 10 uA in either direction, at tt 27 C and at ss and ff at -40 C and 125 C. Ron is 0.84 kOhm at ff, -40 C to 1.88 kOhm at ss, 125 C. The held gain error is 3.3 to 7.4 % at 95 uS and reaches 10.8 % at 140 uS at ss, 125 C, which is 6.8 LSB at word 3F. The case estimated 2.6 to 5.5 %, and the budget is 0.5 %. At W 22 the same run gives 68 Ohm and 0.39 % at ss, 125 C.
      - not built yet, rule carried into the part's description and the case listed as pending
+
+Review of the open rules
+------------------------
+
+The rules in ``open_rules.rst`` change the plan of the sample-and-hold cell and of the bank's interface. Their own review, by a fresh reviewer given only the requirements and the changed plan, has not reported yet. Until it does, the rules stand unreviewed, and the pending row ``pilaster:miss:open_rules_review`` lists them.
