@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the tap bank was reviewed once before any design work began. This table lists each finding of that review, the case that failed, the fix, and the test or run that covers it. Use it to see which check guards a fix before you change the part it belongs to.
+The plan of the tap bank was reviewed before any design work began, and its changed plan was reviewed again after the first block. The tables below list each finding, the case that failed, the fix, and the test or run that covers it. Use them to see which check guards a fix before you change the part it belongs to.
 
-Only the six-bit MOCD is being built now. That is ``mocd6``, its ``ladder`` bench with INL and DNL, and its sign-off of DRC, LVS and extraction. The sample-and-hold cell (``sicell``), the ``loop``, ``clocking``, ``fir`` and ``edges`` benches, the bank ``fir4``, the bias and VB block and the crossings study are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
+The MOCD is built. ``mocd6`` and the seven-bit ``mocd7`` have their ``ladder`` and ``ladder7`` benches with INL and DNL, their sign-off of DRC, LVS and extraction, the centroid order of the ladder row, the geometry check and the three planted faults ``dummy_missing``, ``guard_missing`` and ``ladder_unit_widened``. The sample-and-hold cell (``sicell``), the ``loop``, ``clocking``, ``fir``, ``edges`` and ``interface`` benches, the bank ``fir4``, the bias and VB block and the crossings study are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
 
 Findings of the first review
 ----------------------------
@@ -76,7 +76,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second review read the plan and the specification and raised two cases without simulating them. Both held for the plan. Neither part they concern is built yet, so the first was worked by arithmetic and the second by one device at the corners. The rules they set for the parts are in ``open_rules.rst``.
+A second review read the plan and the specification and raised two cases without simulating them. Both held for the plan. Neither part they concern is built yet, so the first was worked by arithmetic and the second by one device at the corners. The changed plan took up the first case as DR10 and the second as DR11, in the next section, and the rules it settles for the cell and the bank interface are in ``sicell_plan.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -89,13 +89,77 @@ A second review read the plan and the specification and raised two cases without
    * - A next stage that holds SUM and DUM together 5 mV above VB moves X and D by 5 mV at the start of hold, and Cc couples the step into G. Each cell then adds a held offset that no bench sees, and the DR7 servo does not cure it because it holds DUM at SUM.
      - yes
      - Arithmetic only, since the cell does not exist. With Cc/Ctot = 0.3 pF / 0.73 pF, G rises 2.05 mV and each cell gains 195 to 288 nA at gm 95 to 140 uS. Words 3F,36,2E,27 weigh the cells by 3.16 in all, so the bank offset is 0.62 to 0.91 uA against the 200 nA row.
-     - not built yet, rule carried into the part's description and the case listed as pending
+     - not built yet, taken up as DR10 and the case listed as pending
    * - In hold the stored current flows from DUM through S3 into X, so X and D drop by i x Ron(S3) and Cc passes the drop to G. The held current loses gm x Ron(S3) x Cc/Ctot of itself. The ``size`` objective cancels this static gain error and so favours a small S3.
      - yes, and larger than the case estimated
      - A single-device ngspice operating point of nfet_01v8 W 1 L 0.15, gate at 1.8 V, ends near 0.40 V, 10 uA in either direction, at tt 27 C and at ss and ff at -40 C and 125 C. Ron is 0.84 kOhm at ff, -40 C to 1.88 kOhm at ss, 125 C. The held gain error is 3.3 to 7.4 % at 95 uS and reaches 10.8 % at 140 uS at ss, 125 C, which is 6.8 LSB at word 3F. The case estimated 2.6 to 5.5 %, and the budget is 0.5 %. At W 22 the same run gives 68 Ohm and 0.39 % at ss, 125 C.
-     - not built yet, rule carried into the part's description and the case listed as pending
+     - not built yet, taken up as DR11 and the case listed as pending
+
+Findings of the review of the changed plan
+------------------------------------------
+
+DR10 and DR11 are the two cases of the second review in the section above, cases that the first review had missed. The changed plan of the sample-and-hold cell and of the bank interface took them up, and one reviewer who had only the requirements and the changed plan then worked cases by hand on it and found DR12 to DR16. DR17 came after that review, from a transistor-level feasibility study of the cell. No requirement or limit was eased. The source is "Design review of the plan", section "Review of the changed plan", and the changed plan is "pilaster architecture", sections "Switched-current sample-and-hold", "The next stage" and "Budgets".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - DR10
+     - The first case of the second review. The cell sampled with X held at VB and held with X tied to DUM, so when the next stage kept SUM and DUM together above VB, X and D jumped by that shift as the hold began and Cc carried the jump into G.
+     - high
+     - The OTA's inverting input senses DUM in place of the VB of DR1's fix, so X sits at the potential of DUM in the window and in hold. A bench case shifts SUM and DUM together by 1 mV and prints the resulting offset per mV.
+     - The sample-and-hold cell's issue, ``common_na_per_mv`` on the ``clocking`` bench. The bank's issue, the ``interface`` bench.
+     - not built yet
+   * - DR11
+     - The second case of the second review. Only in hold did the stored current pass through S3, so X and D dropped by its Ron times the current and Cc carried the drop into G. The settling difference and the injected offset of the sizing objective both cancel this error, so the objective was blind to it.
+     - high
+     - A second switch S3r, equal to S3 and always on, carries the current from X to node A in the window, and S3 ties A to DUM in hold. D then sees the same drop in both phases. The held gain error becomes a figure of the ``clocking`` bench, a binding row of the project and a term of the ``size`` objective.
+     - The sample-and-hold cell's issue, ``held_gain`` row at every corner.
+     - not built yet
+   * - DR12
+     - At J of 15 uA the falling full-scale step leaves Mm with 5 uA, about 55 uS. The second pole of the Miller loop cannot rise above gm of Mm over the capacitance of G, and the nulling resistor only moves it to 1/(Rc C_G). With 0.43 pF on G the closed loop's time constant was 15.6 ns or more, so about 12 % of the step was still there when the 33.6 ns window closed, and 0.25 % would have taken 94 ns.
+     - high
+     - J of about 30 uA with the OTA tails cut to about 20 uA, for a supply of 380 uA. The pair is sized for a saturation voltage of 0.2 V at J + ifs, and the sizing keeps 2 ln(400) C_G/gm(J - ifs) under 28 ns at every corner. If the Miller loop cannot meet that and the offset together, a second OTA stage drives G at low impedance and the loop is compensated at X.
+     - The sample-and-hold cell's issue, ``cell_settling`` row on the ``clocking`` bench. The bank's issue, ``tap_settling`` row.
+     - not built yet
+   * - DR13
+     - For a W 8 L 2 pair at tt, 27 C the threshold difference has a sigma of 1.77 mV. Multiplied by the difference of gm between 25 uA and 15 uA it moves the baseline-subtracted weight by about 85 nA, or 0.85 %, and the current factors add about 0.35 %. At word 3F that is 0.58 LSB sigma, enough for about one bank in three to miss 1 LSB on some tap, and the nominal weight rows cannot see it.
+     - high
+     - The pair is sized for a gain sigma of at most 0.35 % where settling and offset allow. The cell's held gain over a 30-sample draw is printed as a stretch row, and later the bank's weights. The weight rows of the specification stay nominal as written.
+     - The sample-and-hold cell's issue, stretch row ``held_gain_mc`` on the ``clocking`` bench.
+     - not built yet
+   * - DR14
+     - The headroom row set VB against the saturation voltage, but D sits at v(DUM) - (Ron + R) i. At ss, 125 C with R of 4.8 kOhm and S3r of W 1 L 0.15, +ifs drops 67 mV, so with DUM at 0.38 V D stood at 0.313 V. That is 53 mV above the pair's 0.26 V against a limit of 0.1 V, and a higher VB would take the headroom of the OTA tail at ss, -40 C.
+     - medium
+     - The headroom is computed at D and at Y. S3 and S3r are made wide enough for a Ron under 0.5 kOhm, and the pair sizing of DR12 holds at ss, 125 C.
+     - The sample-and-hold cell's issue. Its user guide gives both headrooms from an operating point at ss, 125 C at +ifs, and the ``held_gain`` row shows any compression at +ifs.
+     - not built yet
+   * - DR15
+     - X sits (V_G - V_O0)/A1 away from DUM in the window and at the potential of node A in hold. With about 0.15 V of swing on G over full scale and an OTA gain of 60, that step differs by 2.5 mV between +ifs and -ifs, a held gain error of 0.49 to 0.73 % with no mismatch at all. A 50 mV difference between V_G(J) and V_O0 adds 32 to 48 nA of offset to a cell. The Ron of two W 1 switches differs by 2.1 % sigma, so what DR11 leaves is 0.21 to 0.69 % at 3 sigma rather than 0.1 %.
+     - medium
+     - An OTA gain of at least 300. The injection share of the offset also carries the OTA's terms. S3 and S3r are made wider and drawn interdigitated.
+     - The sample-and-hold cell's issue, ``held_gain`` row and ``offset_delayed_na`` on the ``clocking`` bench. The bank's issue, ``injection_offset`` row.
+     - not built yet
+   * - DR16
+     - The gate of Sd was the NOR of the four delayed phases. At the end of the window the delayed phase opened S1 directly, but Sd closed one NOR delay later, about 0.3 ns at ss, -40 C. With 10 uA into about 30 fF, IN moved about 100 mV in that gap, twice the ``in_excursion`` limit.
+     - medium
+     - Sd's gate becomes the NOR over the four taps of PHIk AND its delayed phase, in place of the gate of DR5's fix. Sd then closes as PHIk falls and opens only once the delayed phase has risen.
+     - The bank's issue, ``in_excursion`` row on the ``edges`` bench at ss, -40 C at both edges.
+     - not built yet
+   * - DR17
+     - In the tuned design of the feasibility study, with J of 35 uA, Cc of 0.23 pF at G, Rz of 13 kOhm and an OTA pair of W 4 L 1, a 2 mV source in series with the OTA input moved the held output by 195 nA at tt, 27 C, 259 nA at ss, -40 C and 147 nA at ss, 125 C. In hold the sense side returns to DUM, so D steps by the OTA's offset and Cc carries the step into G. The pair's offset sigma of about 3.5 mV then gives each cell a few hundred nA of offset sigma, which the nominal offset row cannot see.
+     - high
+     - The cell's issue compares Cc at G with Cc from D to the OTA output O, which measured 5 to 12 nA per mV, and sizes S2, the hold capacitance and the OTA pair for injection with that connection. The held offset and held gain over a 30-sample draw are printed.
+     - The sample-and-hold cell's issue, stretch rows ``offset_mc`` and ``held_gain_mc`` on the ``clocking`` bench.
+     - not built yet
 
 Review of the open rules
 ------------------------
 
-The rules in ``open_rules.rst`` change the plan of the sample-and-hold cell and of the bank's interface. Their own review, by a fresh reviewer given only the requirements and the changed plan, has not reported yet. Until it does, the rules stand unreviewed, and the pending row ``pilaster:miss:open_rules_review`` lists them.
+The rules that the two cases of the second review set waited for their own review in a file of open rules. That review is the review of the changed plan, and it has reported, with its findings at DR12 to DR16 in the table above. The changed plan settles every one of those rules, so the file is gone and the rules stand in ``sicell_plan.rst``, where the cell's issue picks them up.

@@ -1,5 +1,8 @@
 """Device geometry tests"""
 
+import math
+import re
+
 import klayout.db as db
 import pytest
 
@@ -59,3 +62,38 @@ def test_finger_off_grid_fails():
 def test_pfet_has_no_geometry_yet():
     with pytest.raises(NotImplementedError):
         Mos("pfet_01v8", 2, 2)
+
+
+@pytest.mark.parametrize("w, l, fingers, minimum", [
+    (0.415, 2, 1, "0.42 um (diff/tap.2)"),
+    (1.245, 2, 3, "0.42 um (diff/tap.2)"),
+    (2, 0.145, 1, "0.15 um (poly.1a)"),
+    (0.415, 0.145, 1, "0.42 um (diff/tap.2)"),
+])
+def test_size_below_kit_minimum_fails(w, l, fingers, minimum):
+    with pytest.raises(ValueError, match=re.escape(minimum)) as error:
+        Mos("nfet_01v8", w, l, fingers)
+    print(error.value)
+
+
+@pytest.mark.parametrize("w, l, fingers", [(0.42, 2, 1), (2, 0.15, 1), (1.26, 0.15, 3)])
+def test_size_at_kit_minimum_passes(w, l, fingers):
+    mos = Mos("nfet_01v8", w, l, fingers)
+    print(f"W {mos.w} L {mos.l} nf {mos.fingers} accepted")
+
+
+def test_minimum_follows_the_kit(monkeypatch):
+    # Raise the kit's minimum width and check the device follows it
+    raised = dict(tech.rules(), **{"diff/tap.2": 0.5})
+    monkeypatch.setattr(tech, "rules", lambda kit=tech.KIT: raised)
+    with pytest.raises(ValueError, match=re.escape("0.5 um (diff/tap.2)")) as error:
+        Mos("nfet_01v8", 0.45, 2)
+    print(error.value)
+    Mos("nfet_01v8", 0.5, 2)
+
+
+@pytest.mark.parametrize("w, l, fingers", [(math.nan, 2, 1), (2, math.inf, 1), (2, 2, 0)])
+def test_garbled_size_fails(w, l, fingers):
+    with pytest.raises(ValueError) as error:
+        Mos("nfet_01v8", w, l, fingers)
+    print(error.value)

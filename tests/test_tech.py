@@ -22,6 +22,14 @@ def test_known_values():
     assert tech.rule("npc.grow") == pytest.approx(0.1)
 
 
+def test_minimum_transistor_size():
+    # Read the minimum W and L of nfet_01v8 from the kit
+    width, length = tech.rule("diff/tap.2"), tech.rule("poly.1a")
+    print(f"minimum W {width} um, minimum L {length} um")
+    assert width == pytest.approx(0.42)
+    assert length == pytest.approx(0.15)
+
+
 def test_wrong_kit_fails():
     with pytest.raises(tech.KitError):
         tech.rules("nokit")
@@ -42,6 +50,16 @@ def test_magic_rule_parse():
     # Parse a continued rule line
     text = 'drc\n spacing pc alldiff 190 touching_illegal \\\n\t"poly contact spacing to diffusion < %d (licon.14)"\nend\n'
     assert tech._magic_rules(text) == [("poly contact spacing to diffusion < %d (licon.14)", 0.19)]
+
+
+@pytest.mark.parametrize("distance, corner", [(420, 0), (125, 300), (300, 125)])
+def test_magic_edge_rule_parse(distance, corner):
+    # Take the distance of an edge rule, not its corner distance
+    text = (f'drc\n edge4way *poly allfetsstd {distance} allfets 0 {corner} \\\n'
+            f'\t"Transistor width < %d (diff/tap.2)"\nend\n')
+    found = tech._magic_rules(text)
+    print(f"distance {distance} corner {corner} reads {found[0][1]}")
+    assert found == [("Transistor width < %d (diff/tap.2)", distance / 1000.0)]
 
 
 def test_every_layer_found():

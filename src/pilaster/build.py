@@ -5,11 +5,17 @@ from pathlib import Path
 
 from pilaster import blocks, prims
 
+# Unit of each MOCD the build draws, by bit count
+MOCD_UNITS = {
+    6: prims.Unit("nfet_01v8", w=2, l=2),
+    7: prims.Unit("nfet_01v8", w=4, l=4),
+}
+
 
 def build(out):
     """Write the schematic, layout and placement record of every cell."""
     out = Path(out)
-    cells = [blocks.mocd(bits=6, unit=prims.Unit("nfet_01v8", w=2, l=2))]
+    cells = [blocks.mocd(bits=bits, unit=unit, centroid=True) for bits, unit in MOCD_UNITS.items()]
     for cell in cells:
         print(f"build {cell.name}", flush=True)
         cell.write_spice(out / "spice" / f"{cell.name}.spice")

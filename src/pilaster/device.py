@@ -85,11 +85,24 @@ class Mos:
             raise ValueError(f"unknown device {self.kind}")
         if self.kind != "nfet_01v8":
             raise NotImplementedError(f"{self.kind} has no geometry yet")
-        if self.fingers < 1 or self.w / self.fingers < 0.42 or self.l < 0.15:
-            raise ValueError(f"{self.kind} W {self.w} L {self.l} in {self.fingers} fingers has no model bin")
-        for size in (self.w / self.fingers, self.l):
+        if not (math.isfinite(self.w) and math.isfinite(self.l)):
+            raise ValueError(f"{self.kind} W {self.w} L {self.l} is not a finite size")
+        if self.fingers < 1:
+            raise ValueError(f"{self.kind} needs at least one finger, not {self.fingers}")
+
+        # Compare the sizes with the kit's minimum transistor width and poly width
+        minimum_width = tech.rule("diff/tap.2")
+        minimum_length = tech.rule("poly.1a")
+        if round(self.w / self.fingers, 6) < minimum_width:
+            raise ValueError(f"{self.kind} W {self.w / self.fingers:g} um per finger is below the kit's minimum "
+                             f"of {minimum_width:g} um (diff/tap.2)")
+        if round(self.l, 6) < minimum_length:
+            raise ValueError(f"{self.kind} L {self.l:g} um is below the kit's minimum of {minimum_length:g} um (poly.1a)")
+
+        # Check the finger sizes lie on the grid
+        for label, size in (("W per finger", self.w / self.fingers), ("L", self.l)):
             if abs(size / GRID - round(size / GRID)) > 1e-6:
-                raise ValueError(f"{self.kind} finger size {size:g} um is off the {GRID} um grid")
+                raise ValueError(f"{self.kind} {label} {size:g} um is off the {GRID} um grid")
 
     @property
     def model(self):

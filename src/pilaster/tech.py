@@ -32,6 +32,8 @@ LAYERS = {
 # message text of the kit's Magic tech file or KLayout deck
 RULES = {
     "diff/tap.1": ("magic", "Diffusion width <"),
+    "diff/tap.2": ("magic", "Transistor width <"),
+    "poly.1a": ("magic", "poly width <"),
     "diff/tap.3": ("magic", "Diffusion spacing <"),
     "poly.2": ("magic", "poly spacing <"),
     "poly.4": ("magic", "poly spacing to Diffusion"),
@@ -118,7 +120,10 @@ def _magic_rules(text):
     for line in section.group(1).splitlines():
         match = re.search(r"\s(\d+)\s+(?:[a-z_]+\s+)*\"([^\"]*)\"", line)
         if match:
-            found.append((match.group(2), int(match.group(1)) / 1000.0))
+            # Take an edge rule's number after its two type lists instead, because its last number is the corner distance
+            edge = re.match(r"\s*edge4way\s+\S+\s+\S+\s+(\d+)\s", line)
+            value = edge.group(1) if edge else match.group(1)
+            found.append((match.group(2), int(value) / 1000.0))
     return found
 
 

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-WORDS = 64
 CURRENTS_FILE = "ladder_currents.txt"
 HEADER = ("word", "isum", "iin")
 
@@ -57,7 +56,7 @@ def worst(errors):
     return float(np.max(np.abs(values)))
 
 
-def read_currents(path, words=WORDS):
+def read_currents(path):
     """Return the SUM and IN currents of a bench file, in word order."""
     path = Path(path)
     if not path.is_file():
@@ -77,16 +76,21 @@ def read_currents(path, words=WORDS):
             raise LinearityError(f"{path} line {number} is not three numbers") from None
         if not all(math.isfinite(value) for value in (word, current, input_current)):
             raise LinearityError(f"{path} line {number} holds a value that is not finite")
-        if word != round(word) or not 0 <= word < words:
-            raise LinearityError(f"{path} line {number} names no word from 0 to {words - 1}")
+        if word != round(word) or word < 0:
+            raise LinearityError(f"{path} line {number} names word {word:g}, which is not a whole number of at least 0")
         if int(word) in rows:
             raise LinearityError(f"{path} repeats word {int(word)}")
         rows[int(word)] = (current, input_current)
 
-    # Require every word once
-    if len(rows) != words:
-        missing = sorted(set(range(words)) - set(rows))
-        raise LinearityError(f"{path} holds {len(rows)} words, not {words}, missing {missing}")
+    # Take the word count from the rows
+    words = len(rows)
+    if words < 4 or words & (words - 1):
+        raise LinearityError(f"{path} holds {words} words, not a power of two of at least 4")
+
+    # Require words 0 to the last once each
+    missing = sorted(set(range(words)) - set(rows))
+    if missing:
+        raise LinearityError(f"{path} holds {words} words but misses words {missing} of 0 to {words - 1}")
     table = np.array([rows[word] for word in range(words)])
     return table[:, 0], table[:, 1]
 

@@ -30,6 +30,7 @@ class LadderRow:
     devices: list
     gap: float = 0.6
     placed: list = field(default_factory=list)
+    y: float = 0.0
 
     @property
     def pitch(self):
@@ -44,6 +45,7 @@ class LadderRow:
         """Draw every unit, leaving one slot for a dummy at each end."""
 
         # Place units at one pitch
+        self.y = y
         self.placed = []
         for index, (name, _left, _gate, _right) in enumerate(self.devices):
             gate_x = x + (index + dummies) * self.pitch
@@ -67,8 +69,9 @@ class LadderRow:
         """Return the placement record of this row."""
         return {
             "name": name,
-            "unit": {"kind": self.unit.kind, "w": self.unit.w, "l": self.unit.l},
+            "unit": {"kind": self.unit.kind, "w": self.unit.w, "l": self.unit.l, "fingers": self.unit.fingers},
             "pitch": round(self.pitch, 4),
+            "y": round(self.y, 4),
             "orientation": "R0",
             "devices": [{"name": p.name, "x": round(p.x, 4), "role": p.role} for p in self.placed],
             "dummies": [{"name": d.name, "x": round(d.x, 4), "role": d.role} for d in dummies],

@@ -1,0 +1,66 @@
+"""Ladder conductance network"""
+
+import numpy as np
+
+from pilaster.char.linearity import inl
+
+
+def conducts(gate, word):
+    """Return whether a unit with this gate net is on for a word."""
+    if gate == "VDD":
+        return True
+    if gate.startswith("BN"):
+        return not word >> int(gate[2:]) & 1
+    if gate.startswith("B"):
+        return bool(word >> int(gate[1:]) & 1)
+    raise ValueError(f"gate net {gate} is neither VDD nor a bit")
+
+
+def sum_currents(units, bits, conductance=None):
+    """Return the SUM current of every word for 1 A into IN.
+
+    Each unit is (name, left net, gate net, right net) and conducts with the
+    conductance given for its name, 1 by default. SUM and DUM are held at 0 V.
+    """
+    conductance = conductance or {}
+    nodes = ["IN"] + [f"N{k}" for k in range(bits - 1)]
+    index = {name: position for position, name in enumerate(nodes)}
+    drive = np.zeros(len(nodes))
+    drive[index["IN"]] = 1.0
+    currents = np.zeros(2 ** bits)
+    for word in range(2 ** bits):
+
+        # Stamp every unit that is on
+        matrix = np.zeros((len(nodes), len(nodes)))
+        into_sum = []
+        for name, left, gate, right in units:
+            if not conducts(gate, word):
+                continue
+            value = conductance.get(name, 1.0)
+            for near, far in ((left, right), (right, left)):
+                if near in index:
+                    matrix[index[near], index[near]] += value
+                    if far in index:
+                        matrix[index[near], index[far]] -= value
+                    elif far == "SUM":
+                        into_sum.append((index[near], value))
+
+        # Solve the node voltages
+        voltage = np.linalg.solve(matrix, drive)
+        currents[word] = sum(voltage[node] * value for node, value in into_sum)
+    return currents
+
+
+def gradient_inl(units, bits, positions, slope):
+    """Return the INL of every word when each conductance changes by slope times its position."""
+    conductance = {name: 1.0 + slope * positions[name] for name, *_ in units}
+    return inl(sum_currents(units, bits, conductance))
+
+
+def sensitivity(units, bits, step=1e-6):
+    """Return the change of every word's INL for a unit change of each conductance."""
+    base = inl(sum_currents(units, bits))
+    columns = []
+    for name, *_ in units:
+        columns.append((inl(sum_currents(units, bits, {name: 1.0 + step})) - base) / step)
+    return np.array(columns).T

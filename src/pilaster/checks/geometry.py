@@ -1,0 +1,512 @@
+"""Matched row geometry check"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from pilaster import tech
+
+# Largest error of a dummy's pitch, in um, far below the grid and above the rounding of the record
+TOLERANCE = 0.0001
+
+# A ring counts as contacted along every side when each of its four sides
+# carries licon that lies wholly on the ring's tap and under li, and no
+# stretch longer than this, in um, along the side's edge of the ring's hole is
+# without one. The package's ring puts contacts at the minimum pitch, so one
+# missing contact already leaves a longer stretch.
+LONGEST_BARE_STRETCH = 0.5
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm")
+OPPOSITE = {"p": "n", "n": "p"}
+SIDES = ("bottom", "top", "left", "right")
+
+
+class GeometryError(Exception):
+    """An input that the check cannot judge."""
+
+
+@dataclass
+class Entry:
+    """One device or dummy of the record, found in the drawing or not."""
+
+    name: str
+    x: float
+    role: str
+    island: object = None
+    edge: int = None
+
+
+@dataclass
+class Row:
+    """One recorded row, lengths in um."""
+
+    name: str
+    finger_width: float
+    pitch: float
+    y: float
+    devices: list
+    dummies: list
+
+
+@dataclass
+class Ring:
+    """One recorded guard ring, boxes in um."""
+
+    kind: str
+    net: str
+    outer: list
+    inner: list
+
+    @property
+    def label(self):
+        return f"guard ring {self.kind} {self.net}"
+
+
+@dataclass
+class Record:
+    """The rows and guard rings recorded for one cell."""
+
+    cell: str
+    rows: list
+    rings: list
+
+
+@dataclass
+class Report:
+    """The findings of one cell and what was judged."""
+
+    record: Record
+    findings: list = field(default_factory=list)
+
+    def add(self, text):
+        self.findings.append(f"{self.record.cell}: {text}")
+
+    def summary(self):
+        rows = self.record.rows
+        counts = [
+            (len(rows), "row"),
+            (sum(len(row.devices) for row in rows), "device"),
+            (sum(len(row.dummies) for row in rows), "dummy"),
+            (len(self.record.rings), "guard ring"),
+        ]
+        words = [f"{count} {name if count == 1 else plural(name)}" for count, name in counts]
+        return f"{self.record.cell}: checked {', '.join(words[:-1])} and {words[-1]}"
+
+
+def plural(name):
+    return name[:-1] + "ies" if name.endswith("y") else name + "s"
+
+
+class RecordReader:
+    """Typed access to the keys of a placement record."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def value(self, mapping, key, where):
+        if not isinstance(mapping, dict) and not where:
+            raise GeometryError(f"placement record {self.path} is not a JSON object")
+        if not isinstance(mapping, dict):
+            raise GeometryError(f"placement record {self.path} gives {where[:-1]} as {mapping!r}, not an object")
+        if key not in mapping:
+            raise GeometryError(f"placement record {self.path} lacks {where}{key}")
+        return mapping[key]
+
+    def number(self, mapping, key, where):
+        return self.checked_number(self.value(mapping, key, where), f"{where}{key}")
+
+    def checked_number(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GeometryError(f"placement record {self.path} gives {where} as {value!r}, not a number")
+        return float(value)
+
+    def text(self, mapping, key, where):
+        value = self.value(mapping, key, where)
+        if not isinstance(value, str) or not value:
+            raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not a name")
+        return value
+
+    def items(self, mapping, key, where):
+        value = self.value(mapping, key, where)
+        if not isinstance(value, list):
+            raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not a list")
+        return value
+
+    def box(self, mapping, key, where):
+        value = self.items(mapping, key, where)
+        if len(value) != 4:
+            raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not four numbers")
+        corners = [self.checked_number(item, f"{where}{key}[{index}]") for index, item in enumerate(value)]
+        if corners[0] >= corners[2] or corners[1] >= corners[3]:
+            raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not a box")
+        return corners
+
+    def entries(self, mapping, key, where, role):
+        entries = []
+        for index, item in enumerate(self.items(mapping, key, where)):
+            place = f"{where}{key}[{index}]."
+            entries.append(Entry(self.text(item, "name", place), self.number(item, "x", place), role))
+        return entries
+
+
+def read_record(path):
+    """Return the rows and guard rings of a placement record."""
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"no placement record at {path}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise GeometryError(f"placement record {path} is empty")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise GeometryError(f"placement record {path} is not JSON, {error.msg} at line {error.lineno}") from None
+    reader = RecordReader(path)
+
+    # Read every row
+    rows = []
+    for index, item in enumerate(reader.items(data, "rows", "")):
+        where = f"rows[{index}]."
+        unit = reader.value(item, "unit", where)
+        fingers = reader.number(unit, "fingers", f"{where}unit.")
+        if fingers < 1 or fingers != round(fingers):
+            raise GeometryError(f"placement record {path} gives {where}unit.fingers as {fingers:g}, not a count")
+        row = Row(
+            name=reader.text(item, "name", where),
+            finger_width=reader.number(unit, "w", f"{where}unit.") / fingers,
+            pitch=reader.number(item, "pitch", where),
+            y=reader.number(item, "y", where),
+            devices=reader.entries(item, "devices", where, "device"),
+            dummies=reader.entries(item, "dummies", where, "dummy"),
+        )
+        if not row.devices:
+            raise GeometryError(f"placement record {path} lists no devices in {where}devices")
+        if row.pitch <= 0 or row.finger_width <= 0:
+            raise GeometryError(f"placement record {path} gives {where} a pitch or unit width that is not positive")
+        rows.append(row)
+
+    # Read every guard ring
+    rings = []
+    for index, item in enumerate(reader.items(data, "guard_rings", "")):
+        where = f"guard_rings[{index}]."
+        kind = reader.text(item, "kind", where)
+        if kind not in OPPOSITE:
+            raise GeometryError(f"placement record {path} gives {where}kind as {kind!r}, not p or n")
+        rings.append(Ring(kind, reader.text(item, "net", where),
+                          reader.box(item, "outer", where), reader.box(item, "inner", where)))
+    return Record(reader.text(data, "cell", ""), rows, rings)
+
+
+def read_cell(path, name):
+    """Return the layout of a GDS file and its cell of that name, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"no GDS file at {path}")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if not head:
+        raise GeometryError(f"GDS file {path} is empty")
+    if head != GDS_HEADER:
+        raise GeometryError(f"{path} is not a GDS file, it does not begin with a GDS header record")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"GDS file {path} cannot be read, {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise GeometryError(f"GDS file {path} holds no cell {name}")
+
+    # Flatten so that hierarchy does not matter
+    cell.flatten(-1, True)
+    return layout, cell
+
+
+class Drawing:
+    """The merged shapes of one flat cell, in database units."""
+
+    def __init__(self, layout, cell):
+        self.dbu = layout.dbu
+        self.regions = {}
+        for name in LAYERS:
+            index = layout.find_layer(*tech.layer(name))
+            shapes = db.Region() if index is None else db.Region(cell.shapes(index))
+            self.regions[name] = shapes.merged()
+
+        # Find each diffusion island and the left edge of its first gate
+        gates = self.regions["poly"] & self.regions["diff"]
+        self.islands = []
+        for island in self.regions["diff"].each():
+            covered = gates & db.Region(island)
+            if not covered.is_empty():
+                self.islands.append((island, covered.bbox().left))
+
+    def units(self, value):
+        return round(value / self.dbu)
+
+    def find(self, entry, row):
+        """Attach the island whose gate edge lies within half a pitch of the entry's."""
+        x = self.units(entry.x)
+        bottom = self.units(row.y)
+        top = self.units(row.y + row.finger_width)
+        reach = self.units(row.pitch) / 2
+        near = [(abs(edge - x), edge, island) for island, edge in self.islands
+                if abs(edge - x) < reach and island.bbox().bottom < top and island.bbox().top > bottom]
+        if near:
+            _distance, entry.edge, entry.island = min(near, key=lambda item: item[0])
+
+    def shapes(self, entry, row):
+        """Return the island and the poly touching it, moved to the entry's own origin."""
+        island = db.Region(entry.island)
+        poly = self.regions["poly"].interacting(island)
+        dx, dy = -entry.edge, -self.units(row.y)
+        return island.moved(dx, dy), poly.moved(dx, dy)
+
+    def differences(self, entry, reference, row):
+        """Return the drawings in which an entry differs from the reference."""
+        names = []
+        for name, mine, theirs in zip(("diffusion", "poly"), self.shapes(entry, row), self.shapes(reference, row)):
+            if not (mine ^ theirs).is_empty():
+                names.append(name)
+        return names
+
+
+def judge_row(drawing, row, report):
+    """Judge the devices and end dummies of one row."""
+    label = f"row {row.name}"
+
+    # Find every recorded device and dummy
+    for entry in row.devices + row.dummies:
+        drawing.find(entry, row)
+    for entry in row.devices:
+        if entry.island is None:
+            report.add(f"{label} device {entry.name} is missing from the GDS")
+
+    # Take the shape most devices share as the unit, so that one odd device is named wherever it sits
+    ordered = sorted(row.devices, key=lambda entry: entry.x)
+    groups = []
+    for entry in ordered:
+        if entry.island is None:
+            continue
+        for group in groups:
+            if not drawing.differences(entry, group[0], row):
+                group.append(entry)
+                break
+        else:
+            groups.append([entry])
+    reference = max(groups, key=len)[0] if groups else None
+
+    # Compare every device with the unit
+    for group in groups:
+        if group[0] is reference:
+            continue
+        for entry in group:
+            names = " and ".join(drawing.differences(entry, reference, row))
+            report.add(f"{label} device {entry.name} differs from device {reference.name} in its {names}")
+
+    # Judge the dummy nearest the devices at each end
+    ends = {
+        "left": (ordered[0], [dummy for dummy in row.dummies if dummy.x < ordered[0].x], max, 1),
+        "right": (ordered[-1], [dummy for dummy in row.dummies if dummy.x > ordered[-1].x], min, -1),
+    }
+    judged = []
+    for side, (neighbour, dummies, nearest, direction) in ends.items():
+        if not dummies:
+            report.add(f"{label} has no dummy at its {side} end")
+            continue
+        dummy = nearest(dummies, key=lambda entry: entry.x)
+        judged.append(dummy)
+        if dummy.island is None:
+            report.add(f"{label} has no dummy at its {side} end, the GDS lacks {dummy.name}")
+            continue
+        if neighbour.island is not None:
+            distance = direction * (neighbour.edge - dummy.edge) * drawing.dbu
+            if abs(distance - row.pitch) > TOLERANCE:
+                report.add(f"{label} dummy {dummy.name} sits {round(distance, 4):g} um from device "
+                           f"{neighbour.name}, not one pitch of {row.pitch:g} um")
+
+    # Find the other recorded dummies
+    for dummy in row.dummies:
+        if dummy.island is None and dummy not in judged:
+            report.add(f"{label} dummy {dummy.name} is missing from the GDS")
+
+    # Compare every dummy with the unit
+    if reference is not None:
+        for dummy in row.dummies:
+            if dummy.island is not None:
+                names = drawing.differences(dummy, reference, row)
+                if names:
+                    report.add(f"{label} dummy {dummy.name} differs from device {reference.name} "
+                               f"in its {' and '.join(names)}")
+
+
+def holes(polygon):
+    """Return the region inside a closed polygon that it does not cover."""
+    return db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+
+
+def longest_bare_stretch(contacts, start, end):
+    """Return the longest stretch of a span that no contact interval covers."""
+    longest = 0
+    cursor = start
+    for low, high in sorted(contacts):
+        longest = max(longest, low - cursor)
+        cursor = max(cursor, high)
+    return max(longest, end - cursor)
+
+
+def judge_contacts(drawing, ring, polygon):
+    """Return the findings of the contacts along every side of one closed ring polygon."""
+    findings = []
+    outer = polygon.bbox()
+    inner = holes(polygon).bbox()
+    contacts = drawing.regions["licon"].inside(db.Region(polygon)).inside(drawing.regions["li"])
+
+    # Sort every contact onto the side it sits on
+    bands = {
+        "bottom": lambda box: outer.bottom <= box.center().y <= inner.bottom,
+        "top": lambda box: inner.top <= box.center().y <= outer.top,
+        "left": lambda box: outer.left <= box.center().x <= inner.left,
+        "right": lambda box: inner.right <= box.center().x <= outer.right,
+    }
+    limit = drawing.units(LONGEST_BARE_STRETCH)
+    for side in SIDES:
+        along_x = side in ("bottom", "top")
+        boxes = [contact.bbox() for contact in contacts.each() if bands[side](contact.bbox())]
+        if not boxes:
+            findings.append(f"{ring.label} has no contact on its {side} side")
+            continue
+        if along_x:
+            stretch = longest_bare_stretch([(box.left, box.right) for box in boxes], inner.left, inner.right)
+        else:
+            stretch = longest_bare_stretch([(box.bottom, box.top) for box in boxes], inner.bottom, inner.top)
+        if stretch > limit:
+            findings.append(f"{ring.label} has {round(stretch * drawing.dbu, 4):g} um without a contact "
+                            f"on its {side} side")
+    return findings
+
+
+def implant_faults(region, inside, outside, drawing):
+    """Return how a region breaks lying under one implant and clear of the other."""
+    faults = []
+    if not (region - drawing.regions[inside]).is_empty():
+        faults.append(f"outside {inside}")
+    if not (region & drawing.regions[outside]).is_empty():
+        faults.append(f"under {outside}")
+    return " and ".join(faults)
+
+
+def judge_ring(drawing, ring):
+    """Return the findings of one ring and its closed tap polygons."""
+    findings = []
+    tap_implant, device_implant = f"{ring.kind}sdm", f"{OPPOSITE[ring.kind]}sdm"
+
+    # Find the tap drawn in the recorded ring
+    outer = db.Region(db.Box(*(drawing.units(value) for value in ring.outer)))
+    inner = db.Region(db.Box(*(drawing.units(value) for value in ring.inner)))
+    tap = drawing.regions["tap"].interacting(outer - inner)
+    if tap.is_empty():
+        return [f"{ring.label} is missing"], []
+
+    # Check the implant of the tap
+    faults = implant_faults(tap, tap_implant, device_implant, drawing)
+    if faults:
+        findings.append(f"{ring.label} is not {ring.kind}+ tap, its tap lies {faults}")
+
+    # Require a closed polygon
+    closed = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    if not closed:
+        findings.append(f"{ring.label} is open")
+    return findings, closed
+
+
+def judge(gds_path, placement_path):
+    """Judge the rows and guard rings of a GDS against its placement record."""
+    record = read_record(placement_path)
+    layout, cell = read_cell(gds_path, record.cell)
+    drawing = Drawing(layout, cell)
+    report = Report(record)
+
+    # Judge every row
+    for row in record.rows:
+        judge_row(drawing, row, report)
+
+    # Judge every ring
+    if not record.rings:
+        report.add("block has no guard ring in its record")
+    enclosing = []
+    for ring in record.rings:
+        findings, closed = judge_ring(drawing, ring)
+        for polygon in closed:
+            findings += judge_contacts(drawing, ring, polygon)
+        for finding in findings:
+            report.add(finding)
+        if closed:
+            enclosing.append((ring, [holes(polygon) for polygon in closed]))
+
+    # Leave enclosure unjudged when a ring is missing or open, because that ring's finding covers it
+    if record.rings and len(enclosing) == len(record.rings):
+        judge_enclosure(drawing, record, enclosing, report)
+    return report
+
+
+def judge_enclosure(drawing, record, enclosing, report):
+    """Judge that a ring encloses every device and that its diffusion suits the ring."""
+    for row in record.rows:
+        for entry in row.devices + row.dummies:
+            if entry.island is None:
+                continue
+            island = db.Region(entry.island)
+            rings = [ring for ring, insides in enclosing
+                     if any(not island.inside(inside).is_empty() for inside in insides)]
+            if not rings:
+                report.add(f"row {row.name} {entry.role} {entry.name} lies inside no guard ring")
+
+            # Check the implant of the diffusion
+            for ring in rings:
+                kind = OPPOSITE[ring.kind]
+                faults = implant_faults(island, f"{kind}sdm", f"{ring.kind}sdm", drawing)
+                if faults:
+                    report.add(f"row {row.name} {entry.role} {entry.name} is not {kind}+ diffusion "
+                               f"inside {ring.label}, its diffusion lies {faults}")
+
+
+def check(gds_path, placement_path):
+    """Return every finding of a GDS against its placement record, or raise GeometryError."""
+    return judge(gds_path, placement_path).findings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m pilaster.checks.geometry",
+        description="Judge the drawn rows, dummies and guard rings of a cell against its placement record.",
+    )
+    parser.add_argument("gds", help="GDS file of the block")
+    parser.add_argument("placement", help="placement record that the package wrote beside it")
+    arguments = parser.parse_args(argv)
+
+    # Judge the cell, printing no finding on bad input
+    try:
+        report = judge(arguments.gds, arguments.placement)
+    except (GeometryError, tech.KitError) as error:
+        print(f"geometry: {error}", file=sys.stderr)
+        return 2
+
+    # Print the findings or what was checked
+    for finding in report.findings:
+        print(finding)
+    if report.findings:
+        return 1
+    print(report.summary())
+    print("findings = 0")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,653 @@
+"""Geometry check tests"""
+
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pilaster import blocks, prims, tech
+from pilaster.checks.geometry import GeometryError, check, main
+
+CASES = Path(__file__).parent / "cases" / "geometry"
+GRID = 0.005
+CELL = "mocd6"
+ROW = "ladder"
+
+
+@pytest.fixture(scope="module")
+def mocd6(tmp_path_factory):
+    """Write the package's mocd6 once and return its GDS and record."""
+    folder = tmp_path_factory.mktemp("mocd6")
+    cell = blocks.mocd()
+    gds = cell.write_gds(folder / f"{CELL}.gds")
+    record = cell.write_placement(folder / f"{CELL}.place.json")
+    print(f"built {CELL} in {folder}")
+    return gds, record
+
+
+def read_layout(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.cell(CELL)
+
+
+def layer_of(layout, name):
+    return layout.layer(*tech.layer(name))
+
+
+def read_json(path):
+    return json.loads(Path(path).read_text())
+
+
+def write_case(tmp_path, layout, record):
+    """Write an edited layout and record and return their paths."""
+    gds = tmp_path / f"{CELL}.gds"
+    layout.write(str(gds))
+    placement = tmp_path / f"{CELL}.place.json"
+    placement.write_text(json.dumps(record, indent=2))
+    return gds, placement
+
+
+def findings_of(gds, placement):
+    findings = check(gds, placement)
+    for finding in findings:
+        print(f"finding {finding}")
+    return findings
+
+
+def ordered_devices(record):
+    return [device["name"] for device in sorted(record["rows"][0]["devices"], key=lambda device: device["x"])]
+
+
+def entry(record, name):
+    row = record["rows"][0]
+    return next(item for item in row["devices"] + row["dummies"] if item["name"] == name)
+
+
+def slot(record, name):
+    """Return the box of one pitch around a device of the row, inside the ring."""
+    row = record["rows"][0]
+    inner = record["guard_rings"][0]["inner"]
+    center = entry(record, name)["x"] + row["unit"]["l"] / 2
+    return db.DBox(center - row["pitch"] / 2, inner[1], center + row["pitch"] / 2, inner[3])
+
+
+def shapes_inside(cell, layer, box):
+    return [shape for shape in cell.shapes(layer).each() if shape.dbbox().inside(box)]
+
+
+def move_device(layout, cell, box, dx):
+    """Move the diffusion and poly of one device along the row."""
+    for name in ("diff", "poly"):
+        layer = layer_of(layout, name)
+        for shape in shapes_inside(cell, layer, box):
+            cell.shapes(layer).transform(shape, db.DTrans(dx, 0))
+
+
+def remove_device(layout, cell, box):
+    """Erase every shape that lies within the box."""
+    for layer in layout.layer_indexes():
+        for shape in shapes_inside(cell, layer, box):
+            cell.shapes(layer).erase(shape)
+
+
+def ring_contacts(layout, cell, ring, side):
+    """Return the ring's licon shapes on one side, in order along the side."""
+    outer, inner = ring["outer"], ring["inner"]
+    bands = {
+        "bottom": lambda center: outer[1] <= center.y <= inner[1],
+        "top": lambda center: inner[3] <= center.y <= outer[3],
+        "left": lambda center: outer[0] <= center.x <= inner[0],
+        "right": lambda center: inner[2] <= center.x <= outer[2],
+    }
+    shapes = [shape for shape in cell.shapes(layer_of(layout, "licon")).each()
+              if bands[side](shape.dbbox().center())]
+    along = (lambda shape: shape.dbbox().left) if side in ("bottom", "top") else (lambda shape: shape.dbbox().bottom)
+    return sorted(shapes, key=along)
+
+
+@pytest.mark.parametrize("bits", range(2, 9))
+@pytest.mark.parametrize("size", [2, 4], ids=["w2l2", "w4l4"])
+@pytest.mark.parametrize("centroid", [False, True], ids=["ladder_order", "centroid_order"])
+def test_package_mocd_passes(bits, size, centroid, tmp_path):
+    cell = blocks.mocd(bits, prims.Unit("nfet_01v8", w=size, l=size), centroid=centroid)
+    gds = cell.write_gds(tmp_path / f"mocd{bits}.gds")
+    placement = cell.write_placement(tmp_path / f"mocd{bits}.place.json")
+
+    print(f"mocd{bits} W {size} L {size}{' in centroid order' if centroid else ''}")
+    assert findings_of(gds, placement) == []
+
+
+def test_record_order_does_not_matter(mocd6, tmp_path):
+    layout, _cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # List the devices and dummies right to left
+    row = record["rows"][0]
+    row["devices"].reverse()
+    row["dummies"].reverse()
+
+    print("record listed right to left")
+    assert findings_of(*write_case(tmp_path, layout, record)) == []
+
+
+def test_command_line_prints_what_it_checked(mocd6, capsys):
+    assert main([str(path) for path in mocd6]) == 0
+
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [f"{CELL}: checked 1 row, 23 devices, 2 dummies and 1 guard ring", "findings = 0"]
+
+
+def test_module_runs_as_command(mocd6):
+    start = time.perf_counter()
+    result = subprocess.run([sys.executable, "-m", "pilaster.checks.geometry", *map(str, mocd6)],
+                            capture_output=True, text=True)
+    elapsed = time.perf_counter() - start
+
+    print(f"command took {elapsed:.2f} s and printed {result.stdout!r}")
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "findings = 0"
+    assert elapsed < 2.0
+
+
+def test_hierarchy_does_not_matter(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+
+    # Move every shape into a child cell placed 10 um along
+    child = layout.create_cell(f"{CELL}_core")
+    for layer in layout.layer_indexes():
+        child.shapes(layer).insert(cell.shapes(layer), db.Trans(-10000, 0))
+        cell.shapes(layer).clear()
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans(10000, 0)))
+
+    print("shapes moved into a placed child cell")
+    assert findings_of(*write_case(tmp_path, layout, read_json(mocd6[1]))) == []
+
+
+@pytest.mark.parametrize(
+    "name, dx, distance",
+    [
+        ("DUMMY_LEFT", -GRID, "3.175"),
+        ("DUMMY_RIGHT", GRID, "3.175"),
+        ("DUMMY_LEFT", GRID, "3.165"),
+        ("DUMMY_RIGHT", 0.001, "3.171"),
+    ],
+    ids=["left_out", "right_out", "left_in", "right_one_unit"],
+)
+def test_dummy_off_pitch(mocd6, tmp_path, name, dx, distance):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    devices = ordered_devices(record)
+    neighbour = devices[0] if name == "DUMMY_LEFT" else devices[-1]
+
+    # Move the dummy along the row
+    move_device(layout, cell, slot(record, name), dx)
+
+    print(f"{name} moved {dx * 1000:g} nm")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} dummy {name} sits {distance} um from device {neighbour}, not one pitch of 3.17 um"
+    ]
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_unit_one_grid_step_wider(mocd6, tmp_path, place):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    devices = ordered_devices(record)
+    odd = devices[0] if place == "first" else devices[-1]
+    reference = devices[1] if place == "first" else devices[0]
+
+    # Widen the diffusion of one unit
+    (diffusion,) = shapes_inside(cell, layer_of(layout, "diff"), slot(record, odd))
+    box = diffusion.dbbox()
+    diffusion.dbox = db.DBox(box.left, box.bottom, box.right, box.top + GRID)
+
+    print(f"{place} unit {odd} widened by 5 nm")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} device {odd} differs from device {reference} in its diffusion"
+    ]
+
+
+def test_gate_one_grid_step_longer(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    devices = ordered_devices(record)
+    odd = devices[5]
+
+    # Lengthen the gate of one unit below the diffusion
+    gates = shapes_inside(cell, layer_of(layout, "poly"), slot(record, odd))
+    gate = min(gates, key=lambda shape: shape.dbbox().bottom)
+    box = gate.dbbox()
+    gate.dbox = db.DBox(box.left, box.bottom - GRID, box.right, box.top)
+
+    print(f"gate of {odd} lengthened by 5 nm")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} device {odd} differs from device {devices[0]} in its poly"
+    ]
+
+
+@pytest.mark.parametrize("name", ["DUMMY_LEFT", "DUMMY_RIGHT"])
+def test_dummy_unlike_unit(mocd6, tmp_path, name):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Widen the diffusion of one dummy
+    (diffusion,) = shapes_inside(cell, layer_of(layout, "diff"), slot(record, name))
+    box = diffusion.dbbox()
+    diffusion.dbox = db.DBox(box.left, box.bottom, box.right, box.top + GRID)
+
+    print(f"{name} widened by 5 nm")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} dummy {name} differs from device {ordered_devices(record)[0]} in its diffusion"
+    ]
+
+
+@pytest.mark.parametrize("name, side", [("DUMMY_LEFT", "left"), ("DUMMY_RIGHT", "right")])
+def test_dummy_missing_from_gds(mocd6, tmp_path, name, side):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Erase the dummy
+    remove_device(layout, cell, slot(record, name))
+
+    print(f"{name} erased")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} has no dummy at its {side} end, the GDS lacks {name}"
+    ]
+
+
+@pytest.mark.parametrize("name, side", [("DUMMY_LEFT", "left"), ("DUMMY_RIGHT", "right")])
+def test_dummy_missing_from_record(mocd6, tmp_path, name, side):
+    layout, _cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Drop the dummy from the record
+    row = record["rows"][0]
+    row["dummies"] = [dummy for dummy in row["dummies"] if dummy["name"] != name]
+
+    print(f"{name} left out of the record")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [f"{CELL}: row {ROW} has no dummy at its {side} end"]
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_record_claims_dummy_gds_lacks(mocd6, tmp_path, position):
+    layout, _cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Claim a second dummy beyond the right one
+    row = record["rows"][0]
+    right = entry(record, "DUMMY_RIGHT")["x"]
+    far = {"name": "DUMMY_FAR", "x": round(right + row["pitch"], 4), "role": "dummy"}
+    row["dummies"].insert(0 if position == "first" else len(row["dummies"]), far)
+
+    print(f"record claims DUMMY_FAR, listed {position}")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} dummy DUMMY_FAR is missing from the GDS"
+    ]
+
+
+def test_record_claims_device_gds_lacks(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    name = ordered_devices(record)[7]
+
+    # Erase one unit in the middle of the row
+    remove_device(layout, cell, slot(record, name))
+
+    print(f"{name} erased")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: row {ROW} device {name} is missing from the GDS"
+    ]
+
+
+def test_record_claims_ring_gds_lacks(mocd6, tmp_path):
+    layout, _cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Claim a second ring above the block
+    ring = record["guard_rings"][0]
+    record["guard_rings"].append({
+        "kind": "p",
+        "net": "VDD",
+        "outer": [ring["outer"][0], 40.0, ring["outer"][2], 45.0],
+        "inner": [ring["inner"][0], 41.0, ring["inner"][2], 44.0],
+    })
+
+    print("record claims ring p VDD")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [f"{CELL}: guard ring p VDD is missing"]
+
+
+def test_ring_tap_erased(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+    cell.shapes(layer_of(layout, "tap")).clear()
+
+    print("ring tap erased")
+    assert findings_of(*write_case(tmp_path, layout, read_json(mocd6[1]))) == [f"{CELL}: guard ring p VSS is missing"]
+
+
+def test_record_without_ring(mocd6, tmp_path):
+    layout, _cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    record["guard_rings"] = []
+
+    print("record lists no ring")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [f"{CELL}: block has no guard ring in its record"]
+
+
+@pytest.mark.parametrize("side", ["top", "left"])
+def test_ring_gap_of_one_grid_step(mocd6, tmp_path, side):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    ring = record["guard_rings"][0]
+    outer, inner = ring["outer"], ring["inner"]
+
+    # Cut a slit one grid step wide between two contacts
+    contacts = ring_contacts(layout, cell, ring, side)
+    after = contacts[len(contacts) // 2].dbbox()
+    if side == "top":
+        slit = db.DBox(after.right + 0.1, inner[3] - 0.1, after.right + 0.1 + GRID, outer[3] + 0.1)
+    else:
+        slit = db.DBox(outer[0] - 0.1, after.top + 0.1, inner[0] + 0.1, after.top + 0.1 + GRID)
+    tap = layer_of(layout, "tap")
+    cut = db.Region(cell.shapes(tap)) - db.Region(slit.to_itype(layout.dbu))
+    cell.shapes(tap).clear()
+    cell.shapes(tap).insert(cut)
+
+    print(f"{side} side of the ring cut by 5 nm")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [f"{CELL}: guard ring p VSS is open"]
+
+
+def test_p_ring_drawn_as_n_tap(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+
+    # Draw the ring's implant as nsdm
+    psdm, nsdm = layer_of(layout, "psdm"), layer_of(layout, "nsdm")
+    cell.shapes(nsdm).insert(cell.shapes(psdm))
+    cell.shapes(psdm).clear()
+
+    print("ring implant drawn as nsdm")
+    assert findings_of(*write_case(tmp_path, layout, read_json(mocd6[1]))) == [
+        f"{CELL}: guard ring p VSS is not p+ tap, its tap lies outside psdm and under nsdm"
+    ]
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_side_without_contacts(mocd6, tmp_path, side):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Erase every contact of one side
+    licon = layer_of(layout, "licon")
+    for shape in ring_contacts(layout, cell, record["guard_rings"][0], side):
+        cell.shapes(licon).erase(shape)
+
+    print(f"{side} side contacts erased")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: guard ring p VSS has no contact on its {side} side"
+    ]
+
+
+def test_ring_contacts_without_li(mocd6, tmp_path):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    outer, inner = record["guard_rings"][0]["outer"], record["guard_rings"][0]["inner"]
+
+    # Erase the li of the right side
+    li = layer_of(layout, "li")
+    side = db.DBox(inner[2], inner[1], outer[2], inner[3])
+    for shape in cell.shapes(li).each():
+        if shape.dbbox() == side:
+            cell.shapes(li).erase(shape)
+            break
+    else:
+        pytest.fail("the ring has no li box on its right side")
+
+    print("right side li erased")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: guard ring p VSS has no contact on its right side"
+    ]
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_longest_bare_stretch_named(mocd6, tmp_path, first, second):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+
+    # Erase one run of contacts low on the left side and another high on it
+    contacts = ring_contacts(layout, cell, record["guard_rings"][0], "left")
+    erased = contacts[1:1 + first] + contacts[-1 - second:-1]
+    licon = layer_of(layout, "licon")
+    for shape in erased:
+        cell.shapes(licon).erase(shape)
+
+    print(f"left side runs of {first} and {second} contacts erased")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: guard ring p VSS has 1.36 um without a contact on its left side"
+    ]
+
+
+@pytest.mark.parametrize(
+    "name",
+    ["missing.gds", "empty.gds", "garbled.gds", "truncated.gds"],
+)
+def test_bad_gds_fails(mocd6, tmp_path, name, capsys):
+    reasons = {
+        "missing.gds": "no GDS file at",
+        "empty.gds": "is empty",
+        "garbled.gds": "is not a GDS file",
+        "truncated.gds": "cannot be read",
+    }
+
+    # Write the GDS case
+    gds = tmp_path / name
+    if name == "empty.gds":
+        gds.write_bytes(b"")
+    elif name == "garbled.gds":
+        gds.write_bytes(b"this is no layout but a line of text\n")
+    elif name == "truncated.gds":
+        gds.write_bytes(Path(mocd6[0]).read_bytes()[:200])
+
+    print(f"{name} should fail with {reasons[name]!r}")
+    with pytest.raises(GeometryError, match=reasons[name]):
+        check(gds, mocd6[1])
+    capsys.readouterr()
+    assert main([str(gds), str(mocd6[1])]) == 2
+    output = capsys.readouterr()
+    print(output.err, end="")
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("missing.json", "no placement record at"),
+        ("empty.json", "is empty"),
+        ("garbled.json", "is not JSON"),
+        ("list.json", "is not a JSON object"),
+        ("no_rows.json", "lacks rows"),
+        ("no_guard_rings.json", "lacks guard_rings"),
+        ("no_pitch.json", r"lacks rows\[0\]\.pitch"),
+        ("no_x.json", r"lacks rows\[0\]\.dummies\[1\]\.x"),
+        ("text_pitch.json", r"gives rows\[0\]\.pitch as 'wide', not a number"),
+        ("no_devices.json", "lists no devices"),
+        ("ring_kind.json", "not p or n"),
+        ("ring_box.json", r"gives guard_rings\[0\]\.outer as .*, not four numbers"),
+        ("other_cell.json", "holds no cell mocd9"),
+    ],
+)
+def test_bad_record_fails(mocd6, name, reason, capsys):
+    print(f"{name} should fail with {reason!r}")
+    with pytest.raises(GeometryError, match=reason):
+        check(mocd6[0], CASES / name)
+    capsys.readouterr()
+    assert main([str(mocd6[0]), str(CASES / name)]) == 2
+    output = capsys.readouterr()
+    print(output.err, end="")
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1
+
+
+def test_findings_exit_one(mocd6, tmp_path, capsys):
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    remove_device(layout, cell, slot(record, "DUMMY_LEFT"))
+    gds, placement = write_case(tmp_path, layout, record)
+
+    assert main([str(gds), str(placement)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [f"{CELL}: row {ROW} has no dummy at its left end, the GDS lacks DUMMY_LEFT"]
+
+
+# A small cell drawn here with klayout.db boxes alone, three units and two
+# dummies of diffusion and poly under nsdm, closed by a p+ tap ring of four
+# abutting boxes with contacts covered by li
+SMALL = "trio"
+UNIT_W = 1.0
+UNIT_L = 0.5
+CONTACT_LENGTH = 0.3
+PITCH = 1.7
+CUT = 0.17
+SPACE = 0.3
+INNER = (-0.8, -0.6, 8.1, 1.6)
+RING_WIDTH = 0.41
+IMPLANT = 0.125
+
+
+def draw_small(folder, dummies=("DUMMY_LEFT", "DUMMY_RIGHT"), top_gaps=None, implant_of_b="nsdm", stray=False):
+    """Write the small cell and its record and return their paths."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(SMALL)
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*tech.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    def unit(x, y, implant):
+        box("diff", x - CONTACT_LENGTH, y, x + UNIT_L + CONTACT_LENGTH, y + UNIT_W)
+        box("poly", x, y - 0.15, x + UNIT_L, y + UNIT_W + 0.15)
+        box(implant, x - CONTACT_LENGTH - IMPLANT, y - IMPLANT, x + UNIT_L + CONTACT_LENGTH + IMPLANT,
+            y + UNIT_W + IMPLANT)
+
+    # Draw the units and dummies
+    names = ["DUMMY_LEFT", "A", "B", "C", "DUMMY_RIGHT"]
+    for index, name in enumerate(names):
+        if name in dummies or not name.startswith("DUMMY"):
+            unit(index * PITCH, 0.0, implant_of_b if name == "B" else "nsdm")
+
+    # Draw a row outside the ring
+    if stray:
+        for index in range(3):
+            unit(index * PITCH, 4.0, "nsdm")
+
+    # Close the ring from four abutting boxes
+    x0, y0, x1, y1 = INNER
+    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+    sides = {
+        "bottom": (outer[0], outer[1], outer[2], y0),
+        "top": (outer[0], y1, outer[2], outer[3]),
+        "left": (outer[0], y0, x0, y1),
+        "right": (x1, y0, outer[2], y1),
+    }
+    for name, side in sides.items():
+        box("tap", *side)
+        box("li", *side)
+        box("psdm", side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+
+        # Contact the side at an even spacing, with wider gaps after the contacts named
+        gaps = (top_gaps or {}) if name == "top" else {}
+        horizontal = name in ("bottom", "top")
+        start, end = (x0, x1) if horizontal else (y0, y1)
+        middle = (side[1] + side[3]) / 2 if horizontal else (side[0] + side[2]) / 2
+        low = start + 0.1
+        count = 0
+        while low + CUT <= end:
+            if horizontal:
+                box("licon", low, middle - CUT / 2, low + CUT, middle + CUT / 2)
+            else:
+                box("licon", middle - CUT / 2, low, middle + CUT / 2, low + CUT)
+            low += CUT + gaps.get(count, SPACE)
+            count += 1
+
+    # Record the placement
+    rows = [{
+        "name": "units",
+        "unit": {"kind": "nfet_01v8", "w": UNIT_W, "l": UNIT_L, "fingers": 1},
+        "pitch": PITCH,
+        "y": 0.0,
+        "orientation": "R0",
+        "devices": [{"name": name, "x": round(index * PITCH, 4), "role": "matched"}
+                    for index, name in enumerate(names) if not name.startswith("DUMMY")],
+        "dummies": [{"name": "DUMMY_LEFT", "x": 0.0, "role": "dummy"},
+                    {"name": "DUMMY_RIGHT", "x": round(4 * PITCH, 4), "role": "dummy"}],
+    }]
+    if stray:
+        rows.append({**rows[0], "name": "stray", "y": 4.0,
+                     "devices": [{"name": "E", "x": PITCH, "role": "matched"}],
+                     "dummies": [{"name": "DUMMY_E_LEFT", "x": 0.0, "role": "dummy"},
+                                 {"name": "DUMMY_E_RIGHT", "x": 2 * PITCH, "role": "dummy"}]})
+    record = {
+        "cell": SMALL,
+        "rows": rows,
+        "guard_rings": [{"kind": "p", "net": "VSS", "outer": [round(v, 4) for v in outer], "inner": list(INNER)}],
+    }
+    gds = folder / f"{SMALL}.gds"
+    layout.write(str(gds))
+    placement = folder / f"{SMALL}.place.json"
+    placement.write_text(json.dumps(record, indent=2))
+    return gds, placement
+
+
+def test_small_cell_passes(tmp_path):
+    print("small cell drawn whole")
+    assert findings_of(*draw_small(tmp_path)) == []
+
+
+@pytest.mark.parametrize("missing, side", [("DUMMY_LEFT", "left"), ("DUMMY_RIGHT", "right")])
+def test_small_cell_names_missing_dummy(tmp_path, missing, side):
+    kept = [name for name in ("DUMMY_LEFT", "DUMMY_RIGHT") if name != missing]
+
+    print(f"small cell drawn without {missing}")
+    assert findings_of(*draw_small(tmp_path, dummies=kept)) == [
+        f"{SMALL}: row units has no dummy at its {side} end, the GDS lacks {missing}"
+    ]
+
+
+@pytest.mark.parametrize("gap, found", [(0.5, False), (0.505, True)])
+def test_bare_stretch_either_side_of_limit(tmp_path, gap, found):
+    findings = findings_of(*draw_small(tmp_path, top_gaps={8: gap}))
+
+    print(f"top side gap of {gap} um")
+    expected = [f"{SMALL}: guard ring p VSS has {gap:g} um without a contact on its top side"]
+    assert findings == (expected if found else [])
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.8), (0.8, 0.6)])
+def test_small_cell_names_longest_stretch(tmp_path, first, second):
+    print(f"top side gaps of {first} and {second} um")
+    assert findings_of(*draw_small(tmp_path, top_gaps={3: first, 12: second})) == [
+        f"{SMALL}: guard ring p VSS has 0.8 um without a contact on its top side"
+    ]
+
+
+def test_device_under_wrong_implant(tmp_path):
+    print("unit B drawn under psdm")
+    assert findings_of(*draw_small(tmp_path, implant_of_b="psdm")) == [
+        f"{SMALL}: row units device B is not n+ diffusion inside guard ring p VSS, "
+        "its diffusion lies outside nsdm and under psdm"
+    ]
+
+
+def test_devices_outside_ring(tmp_path):
+    print("second row drawn above the ring")
+    assert findings_of(*draw_small(tmp_path, stray=True)) == [
+        f"{SMALL}: row stray device E lies inside no guard ring",
+        f"{SMALL}: row stray dummy DUMMY_E_LEFT lies inside no guard ring",
+        f"{SMALL}: row stray dummy DUMMY_E_RIGHT lies inside no guard ring",
+    ]

@@ -25,7 +25,7 @@ You build a block from its unit device and write its views.
 ```python
 from pilaster import prims, blocks
 
-cell = blocks.mocd(bits=6, unit=prims.Unit('nfet_01v8', w=2, l=2))
+cell = blocks.mocd(bits=6, unit=prims.Unit('nfet_01v8', w=1, l=2))
 cell.write_spice('mocd6.spice')
 cell.write_gds('mocd6.gds')
 ```
