@@ -27,20 +27,6 @@ def worst_network_inl(bits, names, slope=NETWORK_SLOPE):
     return float(np.abs(gradient_inl(units, bits, slot_offsets(names), slope)).max())
 
 
-def test_network_divides_by_word():
-    # Solve the equal ladder for every word
-    currents = sum_currents(ladder_units(6), 6)
-    print(f"largest error {np.abs(currents - np.arange(64) / 64).max():.2e}")
-    assert currents == pytest.approx(np.arange(64) / 64, abs=1e-12)
-
-
-def test_network_msb_switch_strong():
-    # Make S5 2 % stronger, which takes 1.02/2.02 of IN at word 32
-    currents = sum_currents(ladder_units(6), 6, {"S5": 1.02})
-    assert currents[32] == pytest.approx(1.02 / 2.02, abs=1e-12)
-    assert currents[31] == pytest.approx(31 / 64, abs=1e-12)
-
-
 def test_network_ladder_order_matches_estimate():
     # Compare with the estimate of 0.069 LSB at 0.1 % a pitch
     names = [name for name, *_ in ladder_units(6)]

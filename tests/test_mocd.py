@@ -5,33 +5,7 @@ import pytest
 
 from pilaster import blocks, prims, tech
 from pilaster.blocks.mocd import ladder_units
-
-
-def solve_ladder(units, word, bits=6, conductance=None):
-    """Solve the ladder as linear conductances with SUM and DUM at 0 V and 1 A into IN."""
-    conductance = conductance or {}
-    nodes = ["IN"] + [f"N{k}" for k in range(bits - 1)]
-    index = {name: i for i, name in enumerate(nodes)}
-    matrix = np.zeros((len(nodes), len(nodes)))
-    out = {}
-    for name, left, gate, right in units:
-        on = gate == "VDD" or (gate.startswith("BN") and not word >> int(gate[2:]) & 1) \
-            or (gate.startswith("B") and not gate.startswith("BN") and word >> int(gate[1:]) & 1)
-        if not on:
-            continue
-        g = conductance.get(name, 1.0)
-        for a, b in ((left, right), (right, left)):
-            if a in index:
-                matrix[index[a], index[a]] += g
-                if b in index:
-                    matrix[index[a], index[b]] -= g
-        for a, b in ((left, right), (right, left)):
-            if b in ("SUM", "DUM") and a in index:
-                out.setdefault(b, []).append((index[a], g))
-    current = np.zeros(len(nodes))
-    current[index["IN"]] = 1.0
-    voltage = np.linalg.solve(matrix, current)
-    return sum(voltage[i] * g for i, g in out.get("SUM", []))
+from pilaster.char.network import sum_currents
 
 
 def test_ladder_counts():
@@ -46,13 +20,13 @@ def test_ladder_counts():
 @pytest.mark.parametrize("word", [0, 1, 21, 32, 42, 63])
 def test_ladder_divides_by_word(word):
     # Solve the ladder with equal conductances
-    assert solve_ladder(ladder_units(6), word) == pytest.approx(word / 64, abs=1e-12)
+    assert sum_currents(ladder_units(6), 6)[word] == pytest.approx(word / 64, abs=1e-12)
 
 
 def test_wrong_msb_unit_moves_the_current():
     # Make the MSB switch to SUM 2 % stronger
-    weak = solve_ladder(ladder_units(6), 32)
-    strong = solve_ladder(ladder_units(6), 32, conductance={"S5": 1.02})
+    weak = sum_currents(ladder_units(6), 6)[32]
+    strong = sum_currents(ladder_units(6), 6, {"S5": 1.02})[32]
     assert strong == pytest.approx(1.02 / 2.02)
     assert strong > weak
 

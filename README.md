@@ -4,7 +4,7 @@ pilaster draws matched SKY130 layout primitives with klayout.db from its own dev
 
 ## The design
 
-The first block is `mocd6`, a six-bit MOS-only current divider. It is an M-2M ladder of 23 nfet_01v8 units of W 2 um and L 2 um. Twelve units are switches, ten are series units and one terminates the ladder. They sit in one ladder row with an end dummy at each end, inside a p+ guard ring tied to VSS.
+The first block is `mocd6`, a six-bit MOS-only current divider. It is an M-2M ladder of 23 nfet_01v8 units of W 2 um and L 2 um. Twelve units are switches, ten are series units and one terminates the ladder. They sit in one row in centroid order, so that a linear gradient along the row cancels to first order at every ladder node, with an end dummy at each end, inside a p+ guard ring tied to VSS. Its seven-bit sibling `mocd7` has 27 units of W 4 um and L 4 um. `doc/mocd.rst` is the user guide of both.
 
 You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench, and drive a current into IN. The current out of SUM is then I(SUM) = (word/64) I(IN), and DUM carries the rest. The input resistance at IN does not depend on the word.
 
@@ -20,7 +20,7 @@ You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench,
 
 ## The Python interface
 
-You build a block from its unit device and write its views.
+You build a block from its unit device and write its views. This example draws a six-bit MOCD with units of W 1 um and L 2 um.
 
 ```python
 from pilaster import prims, blocks
@@ -28,6 +28,12 @@ from pilaster import prims, blocks
 cell = blocks.mocd(bits=6, unit=prims.Unit('nfet_01v8', w=1, l=2))
 cell.write_spice('mocd6.spice')
 cell.write_gds('mocd6.gds')
+```
+
+The command line does the same, writes the placement record too, and checks the dummies and guard ring of what it drew.
+
+```sh
+pilaster block mocd --bits 6 --unit nfet_01v8:W=1,L=2 --out mocd6
 ```
 
 ## Set-up
@@ -39,7 +45,7 @@ Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A 
 | `make` | creates the virtual environment `.venv` with pilaster and its Python packages, then builds every layout and netlist into `build/` |
 | `make check` | runs the unit tests, the build and the sign-off, then prints `signoff/pending` |
 
-`make` writes the layouts to `build/gds/` with a placement record beside each one, and the netlists to `build/spice/`. `make check` fails when a test, the build or the sign-off fails. CI runs it through `.ci/run`, which first installs what a fresh machine lacks.
+`make` writes the layouts to `build/gds/` with a placement record beside each one, the netlists to `build/spice/` and the benches generated from their template to `build/benches/`. `make geometry` checks the dummies, units and guard ring of every built layout against its placement record. `make check` fails when a test, the build or the sign-off fails. CI runs it through `.ci/run`, which first installs what a fresh machine lacks.
 
 ## Sign-off
 
