@@ -64,14 +64,14 @@ Findings of the first review
      - The locked rows and faults make 558 ngspice runs, 540 of them on the ladders at 5 to 8 s each. On 2 cores the ladders alone take 21 minutes, so the 60-minute limit holds only if one extracted bank run stays under about 3.4 minutes.
      - medium
      - Time one extracted bank run before the bench's length is fixed. The ladder fault uses the nominal DNL row without samples, and the delay fault uses the short ``edges`` bench.
-     - The wall time of CI, recorded in each issue's closing note. The MOCD part is measured by the CI run of the six-bit MOCD's issue. The bank part, with the timed bank run, waits for the bank's issue.
-     - MOCD part being built, bank part not built yet
+     - The wall time of CI, recorded in each issue's closing note. The MOCD part, both MOCDs with their 30-sample rows and the three MOCD faults, took 118 s for the whole ``.ci/run`` on 8 cores at commit 8a35706. The bank part, with the timed bank run, waits for the bank's issue.
+     - MOCD part measured, bank part not built yet
    * - DR9
      - The overdrive used 0.75 V where its basis gives 0.81 V. The forced dump adds 1.75 bit changes per MOCD per cycle to the 3.5 of the rotation, and gm of Mo at 15 uA is 95 to 140 uS, not 150 uS.
      - low
      - The budget table was recomputed, with an overdrive of 0.59 V, 30 uA of gate switching, at most about 111 nA of injection offset and a supply of about 340 uA.
      - The MOCD rows on the ``ladder`` bench in the six-bit MOCD's issue. The bank's issue, ``supply_current`` and ``injection_offset`` rows.
-     - MOCD rows being built, bank rows not built yet
+     - MOCD rows met, bank rows not built yet
 
 Cases of the second review
 --------------------------

@@ -174,7 +174,7 @@ The ``ladder`` bench (benches/ladder.sp) and the ``ladder7`` bench (benches/ladd
 Results
 -------
 
-The figures come from ``signoff run signoff/fir4.toml`` (signoff 1.6c) on the tree of commit COMMIT, on the netlists that Magic extracted with RC parasitics. Each worst figure is the worst of 30 mismatch samples with fixed seeds. The nominal figures are the runs without mismatch, from ``signoff sim signoff/fir4.toml ladder ladder7 --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same tree. The limit of every row is 0.5 LSB, and the ``mocd7`` rows are stretch rows.
+The figures come from ``signoff run signoff/fir4.toml`` (signoff 1.6c) on the tree of commit 8a35706, on the netlists that Magic extracted with RC parasitics. Each worst figure is the worst of 30 mismatch samples with fixed seeds. The nominal figures are the runs without mismatch, from ``signoff sim signoff/fir4.toml ladder ladder7 --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same tree. The limit of every row is 0.5 LSB, and the ``mocd7`` rows are stretch rows.
 
 .. list-table:: mocd6
    :header-rows: 1
