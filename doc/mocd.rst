@@ -64,7 +64,7 @@ Layout
 
 The units stand in one row at one pitch inside a closed p+ tap ring, which is strapped to met1 on its left and right sides, where VSS is labelled. Each unit has its own diffusion with a contact column at each end and its gate contacts on a poly bar above the diffusion. Met1 stubs run from every contact column down, and from every gate up, across the ring to horizontal met2 tracks.
 
-The tracks below carry IN, SUM and DUM, each 4 um wide, and the ladder nodes, each 1 um wide. The tracks above carry VDD and the word. IN, SUM and DUM are labelled at the centre of the row, and the other ports at its left edge. Connect IN, SUM and DUM at their labels. The wide tracks keep the resistance between a unit and its port nearly the same for every unit, and this matters because a few ohms against units of about 4 kOhm already cost 0.1 % of a branch. With 1 um current tracks and labels at the left edge the nominal INL of ``mocd7`` after extraction was 0.30 LSB at ff, -40 C, against 0.036 LSB now.
+The tracks below carry IN, SUM and DUM, each 4 um wide, and the ladder nodes, each 1 um wide. The tracks above carry VDD and the word. IN, SUM and DUM are labelled at the centre of the row, and the other ports at its left edge. Connect IN, SUM and DUM at their labels. The wide tracks keep the resistance between a unit and its port nearly the same for every unit, and this matters because a few ohms against units of about 4 kOhm already cost 0.1 % of a branch. With 1 um current tracks, 0.32 um node tracks and every label at the left edge, the nominal INL of ``mocd7`` after extraction at ff, -40 C was 0.30 LSB in ladder order and 0.40 LSB in centroid order, against 0.036 LSB now (``signoff sim signoff/fir4.toml ladder7 --corner ff --at temp=-40 --samples 0`` on builds of each wiring).
 
 Centroid order
 --------------

@@ -71,16 +71,21 @@ class Channel:
         ends = [t.y0 if self.direction < 0 else t.y1 for t in self.tracks.values()]
         return min(ends) if self.direction < 0 else max(ends)
 
-    def stub(self, canvas, net, x, y, width):
-        """Run met1 from y to the track of a net and drop a via1 there."""
+    def stub(self, canvas, net, x, y, width, narrow=False):
+        """Run met1 from y to the track of a net and drop a via1 there.
+
+        A narrow pad encloses the via by the least met1 enclosure across the
+        stub and by the larger one along it, for stubs at a tight pitch.
+        """
         r = tech.rules()
         track = self.tracks[net]
         cut = r["via.1a"]
         pad = cut + 2 * r["via.5a"]
+        across = cut + 2 * r["via.4a"] if narrow else pad
         center = track.center_y
         far = center - pad / 2 if self.direction < 0 else center + pad / 2
         canvas.box("met1", x - width / 2, y, x + width / 2, far)
-        canvas.box("met1", x - pad / 2, center - pad / 2, x + pad / 2, center + pad / 2)
+        canvas.box("met1", x - across / 2, center - pad / 2, x + across / 2, center + pad / 2)
         canvas.box("via1", x - cut / 2, center - cut / 2, x + cut / 2, center + cut / 2)
         track.x0 = x - pad / 2 if track.x0 is None else min(track.x0, x - pad / 2)
         track.x1 = x + pad / 2 if track.x1 is None else max(track.x1, x + pad / 2)

@@ -158,14 +158,21 @@ def mocd(bits=6, unit=None, centroid=False):
         above.add(f"B{k}", SIGNAL_WIDTH)
         above.add(f"BN{k}", SIGNAL_WIDTH)
 
-    # Connect every unit by one stub a terminal
+    # Narrow the stubs of a short unit, whose contact columns sit closer than a stub and a pad allow
     strip = 2 * tech.rule("met1.4") + tech.rule("mcon.1")
+    column_pitch = unit.l + unit.inner_length
+    space = tech.rule("m1.2")
+    stub_width = min(SIGNAL_WIDTH, column_pitch - space)
+    pad = tech.rule("via.1a") + 2 * tech.rule("via.5a")
+    narrow = pad / 2 + stub_width / 2 + space > column_pitch
+
+    # Connect every unit by one stub a terminal
     for device, (_name, left_net, gate_net, right_net) in zip(placed, row.devices):
         terminals = [(terminal, left_net) for terminal in device.sources]
         terminals += [(terminal, right_net) for terminal in device.drains]
         for terminal, net in terminals:
             metal = contact_column(canvas, terminal, strip)
-            below.stub(canvas, net, terminal.center_x, metal.top, SIGNAL_WIDTH)
+            below.stub(canvas, net, terminal.center_x, metal.top, stub_width, narrow)
         metal = contact_row(canvas, device.gate)
         above.stub(canvas, gate_net, (device.gate.x0 + device.gate.x1) / 2, metal.bottom, SIGNAL_WIDTH)
 
