@@ -651,3 +651,30 @@ def test_devices_outside_ring(tmp_path):
         f"{SMALL}: row stray dummy DUMMY_E_LEFT lies inside no guard ring",
         f"{SMALL}: row stray dummy DUMMY_E_RIGHT lies inside no guard ring",
     ]
+
+
+def test_unrecorded_device_outside_ring(mocd6, tmp_path):
+    # Draw a transistor above the ring that the record does not list
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    top = record["guard_rings"][0]["outer"][3]
+    cell.shapes(layer_of(layout, "diff")).insert(db.DBox(10.0, top + 20.0, 12.0, top + 21.0))
+    cell.shapes(layer_of(layout, "poly")).insert(db.DBox(10.8, top + 19.8, 11.2, top + 21.2))
+    print(f"unrecorded transistor drawn at (10, {top + 20:g}) um")
+
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: a device at (10, {top + 20:g}) um lies inside no guard ring"
+    ]
+
+
+def test_unrecorded_device_inside_ring_passes(mocd6, tmp_path):
+    # Draw a transistor inside the ring, between the row and the ring's bottom side
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    inner = record["guard_rings"][0]["inner"]
+    print("unrecorded transistor drawn inside the ring")
+    cell.shapes(layer_of(layout, "diff")).insert(db.DBox(10.0, inner[1] + 0.1, 12.0, inner[1] + 0.3))
+    cell.shapes(layer_of(layout, "poly")).insert(db.DBox(10.8, inner[1] + 0.05, 11.2, inner[1] + 0.35))
+    cell.shapes(layer_of(layout, "nsdm")).insert(db.DBox(9.9, inner[1] + 0.0, 12.1, inner[1] + 0.4))
+
+    assert findings_of(*write_case(tmp_path, layout, record)) == []
