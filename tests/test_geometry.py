@@ -88,6 +88,13 @@ def move_device(layout, cell, box, dx):
             cell.shapes(layer).transform(shape, db.DTrans(dx, 0))
 
 
+def widen_diffusion(layout, cell, box):
+    """Widen the one diffusion within the box by a grid step."""
+    (diffusion,) = shapes_inside(cell, layer_of(layout, "diff"), box)
+    drawn = diffusion.dbbox()
+    diffusion.dbox = db.DBox(drawn.left, drawn.bottom, drawn.right, drawn.top + GRID)
+
+
 def remove_device(layout, cell, box):
     """Erase every shape that lies within the box."""
     for layer in layout.layer_indexes():
@@ -203,9 +210,7 @@ def test_unit_one_grid_step_wider(mocd6, tmp_path, place):
     reference = devices[1] if place == "first" else devices[0]
 
     # Widen the diffusion of one unit
-    (diffusion,) = shapes_inside(cell, layer_of(layout, "diff"), slot(record, odd))
-    box = diffusion.dbbox()
-    diffusion.dbox = db.DBox(box.left, box.bottom, box.right, box.top + GRID)
+    widen_diffusion(layout, cell, slot(record, odd))
 
     print(f"{place} unit {odd} widened by 5 nm")
     assert findings_of(*write_case(tmp_path, layout, record)) == [
@@ -237,9 +242,7 @@ def test_dummy_unlike_unit(mocd6, tmp_path, name):
     record = read_json(mocd6[1])
 
     # Widen the diffusion of one dummy
-    (diffusion,) = shapes_inside(cell, layer_of(layout, "diff"), slot(record, name))
-    box = diffusion.dbbox()
-    diffusion.dbox = db.DBox(box.left, box.bottom, box.right, box.top + GRID)
+    widen_diffusion(layout, cell, slot(record, name))
 
     print(f"{name} widened by 5 nm")
     assert findings_of(*write_case(tmp_path, layout, record)) == [

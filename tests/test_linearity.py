@@ -204,41 +204,32 @@ def test_paper_solution_matches_nodal_solve(bits):
     assert currents == pytest.approx(solved, rel=1e-12, abs=1e-20)
 
 
-def test_msb_unit_error_matches_paper():
-    currents = paper_currents(MISMATCH)
+# Closed forms of each ladder: word count, worst INL and carry DNL numerators, their values at d = 0.02
+PAPER_FIGURES = [
+    (WORDS, 992, 2015, 0.3117536, 0.3166248),
+    (SEVEN_BIT_WORDS, 4032, 8127, 0.6286249, 0.6335360),
+]
+
+
+@pytest.mark.parametrize("count, inl_term, dnl_term, inl_value, dnl_value", PAPER_FIGURES, ids=["6_bits", "7_bits"])
+def test_msb_unit_error_matches_paper(count, inl_term, dnl_term, inl_value, dnl_value):
+    currents = paper_currents(MISMATCH, count)
+    half = count // 2
 
     # Compare every word, with its sign
-    assert inl(currents) == pytest.approx(paper_inl(MISMATCH), abs=1e-9)
-    assert dnl(currents) == pytest.approx(paper_dnl(MISMATCH), abs=1e-9)
+    assert inl(currents) == pytest.approx(paper_inl(MISMATCH, count), abs=1e-9)
+    assert dnl(currents) == pytest.approx(paper_dnl(MISMATCH, count), abs=1e-9)
 
     # Compare the figures with the numbers worked on paper
-    scale = 63 + 32 * MISMATCH
+    scale = count - 1 + half * MISMATCH
     figures = worst(inl(currents)), worst(dnl(currents))
-    print(f"MSB switch {MISMATCH:.0%} stronger reads INL {figures[0]:.7f} and DNL {figures[1]:.7f} LSB")
-    assert figures[0] == pytest.approx(992 * MISMATCH / scale, abs=1e-9)
-    assert figures[0] == pytest.approx(0.3117536, abs=1e-7)
-    assert figures[1] == pytest.approx(2015 * MISMATCH / (2 * scale), abs=1e-9)
-    assert figures[1] == pytest.approx(0.3166248, abs=1e-7)
-    assert dnl(currents)[31] == pytest.approx(figures[1], abs=1e-12)
-
-
-def test_seven_bit_msb_unit_error_matches_paper():
-    currents = paper_currents(MISMATCH, SEVEN_BIT_WORDS)
-
-    # Compare every word, with its sign
-    assert inl(currents) == pytest.approx(paper_inl(MISMATCH, SEVEN_BIT_WORDS), abs=1e-9)
-    assert dnl(currents) == pytest.approx(paper_dnl(MISMATCH, SEVEN_BIT_WORDS), abs=1e-9)
-
-    # Compare the figures with the numbers worked on paper
-    scale = 127 + 64 * MISMATCH
-    figures = worst(inl(currents)), worst(dnl(currents))
-    print(f"seven bits, MSB switch {MISMATCH:.0%} stronger reads INL {figures[0]:.7f} and DNL {figures[1]:.7f} LSB")
-    assert figures[0] == pytest.approx(4032 * MISMATCH / scale, abs=1e-9)
-    assert figures[0] == pytest.approx(0.6286249, abs=1e-7)
-    assert figures[1] == pytest.approx(8127 * MISMATCH / (2 * scale), abs=1e-9)
-    assert figures[1] == pytest.approx(0.6335360, abs=1e-7)
-    assert inl(currents)[64] == pytest.approx(figures[0], abs=1e-12)
-    assert dnl(currents)[63] == pytest.approx(figures[1], abs=1e-12)
+    print(f"{count} words, MSB switch {MISMATCH:.0%} stronger reads INL {figures[0]:.7f} and DNL {figures[1]:.7f} LSB")
+    assert figures[0] == pytest.approx(inl_term * MISMATCH / scale, abs=1e-9)
+    assert figures[0] == pytest.approx(inl_value, abs=1e-7)
+    assert figures[1] == pytest.approx(dnl_term * MISMATCH / (2 * scale), abs=1e-9)
+    assert figures[1] == pytest.approx(dnl_value, abs=1e-7)
+    assert abs(inl(currents)[half]) == pytest.approx(figures[0], abs=1e-12)
+    assert dnl(currents)[half - 1] == pytest.approx(figures[1], abs=1e-12)
 
 
 def test_offset_leaves_errors_alone():

@@ -460,10 +460,10 @@ def judge_enclosure(drawing, record, enclosing, report):
     """Judge that a ring encloses every device and that its diffusion suits the ring."""
 
     # Find drawn devices that no row records and no ring encloses
-    recorded = {entry.island.to_s() for row in record.rows for entry in row.devices + row.dummies
+    recorded = {id(entry.island) for row in record.rows for entry in row.devices + row.dummies
                 if entry.island is not None}
     for island, _edge in drawing.islands:
-        if island.to_s() in recorded:
+        if id(island) in recorded:
             continue
         if not any(not db.Region(island).inside(inside).is_empty() for _ring, insides in enclosing for inside in insides):
             box = island.bbox()
