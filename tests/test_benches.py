@@ -29,12 +29,36 @@ def test_committed_deck_is_generated(name, bits):
     assert f".include ../build/spice/mocd{bits}.spice" in text.splitlines()
 
 
+@pytest.mark.parametrize("name", ["clocking.sp", "delay.sp", "loop.sp"])
+def test_committed_cell_deck_is_generated(name):
+    print(f"compare benches/{name} with the generator")
+    assert (BENCHES / name).read_text() == benches.decks()[name], \
+        f"benches/{name} differs, run {benches.GENERATOR} --out benches"
+
+
+def test_clocking_frames_read_zero_after_zero_in_each_case():
+    frames = benches.clocking_frames()
+    print(f"{len(frames)} frames of cases {[frame['case'] for frame in frames]}")
+
+    # Sample zero twice in every case before it is read
+    for case in (0, 1, 2):
+        levels = [frame["level"] for frame in frames if frame["case"] == case]
+        assert levels[:2] == [0, 0]
+
+    # Number the frames of each case from 0
+    for case in (0, 1, 2):
+        assert [frame["index"] for frame in frames if frame["case"] == case] == list(range(
+            sum(frame["case"] == case for frame in frames)))
+    assert [frame["shift"] for frame in frames if frame["case"] == 2] == [benches.SHIFT_MV] * 2
+
+
 def test_generator_writes_every_deck(tmp_path):
     out = tmp_path / "decks"
     assert benches.main(["--out", str(out)]) == 0
     print(f"generator wrote {sorted(path.name for path in out.iterdir())}")
 
-    assert sorted(path.name for path in out.iterdir()) == ["ladder.sp", "ladder7.sp"]
+    assert sorted(path.name for path in out.iterdir()) == ["clocking.sp", "delay.sp", "ladder.sp", "ladder7.sp",
+                                                           "loop.sp"]
     for name, text in benches.decks().items():
         assert (out / name).read_text() == text
 

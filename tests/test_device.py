@@ -59,9 +59,17 @@ def test_finger_off_grid_fails():
         Mos("nfet_01v8", 10, 1, 3)
 
 
-def test_pfet_has_no_geometry_yet():
-    with pytest.raises(NotImplementedError):
-        Mos("pfet_01v8", 2, 2)
+def test_pfet_has_a_netlist_line_but_no_geometry_yet():
+    pfet = Mos("pfet_01v8", 2, 2)
+    line = pfet.netlist_line("J", "D", "B", "VDD", "VDD")
+    print(line)
+    assert line.startswith("XJ D B VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1")
+
+    # Refuse to draw it
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    with pytest.raises(NotImplementedError, match="pfet_01v8 has no geometry yet"):
+        pfet.draw(Canvas(layout, cell), 0, 0)
 
 
 @pytest.mark.parametrize("w, l, fingers, minimum", [

@@ -13,7 +13,11 @@ MOCD_UNITS = {
 
 
 def build(out):
-    """Write the schematic, layout and placement record of every cell."""
+    """Write the schematic, layout and placement record of every cell.
+
+    The sample-and-hold cell and the clock delay have no layout yet, so only
+    their schematics are written.
+    """
     out = Path(out)
     cells = [blocks.mocd(bits=bits, unit=unit, centroid=True) for bits, unit in MOCD_UNITS.items()]
     for cell in cells:
@@ -21,7 +25,13 @@ def build(out):
         cell.write_spice(out / "spice" / f"{cell.name}.spice")
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_placement(out / "gds" / f"{cell.name}.place.json")
-    return cells
+
+    # Write the schematics of the cells without layout
+    schematics = [blocks.sicell(replica=MOCD_UNITS[6]), blocks.clkdelay()]
+    for cell in schematics:
+        print(f"build {cell.name} schematic", flush=True)
+        cell.write_spice(out / "spice" / f"{cell.name}.spice")
+    return cells + schematics
 
 
 def main(argv=None):

@@ -51,9 +51,14 @@ def parse_unit(text):
 
     # Check the device and its sizes against the kit
     try:
-        return prims.Unit(kind, w=values["W"], l=values["L"])
-    except (ValueError, NotImplementedError) as error:
+        unit = prims.Unit(kind, w=values["W"], l=values["L"])
+    except ValueError as error:
         raise InputError(f"--unit {text} is not usable, {error}") from error
+
+    # Refuse a device the package cannot draw yet
+    if unit.kind != "nfet_01v8":
+        raise InputError(f"--unit {text} is not usable, {unit.kind} has no geometry yet")
+    return unit
 
 
 def output_folder(text):

@@ -83,8 +83,6 @@ class Mos:
     def __post_init__(self):
         if self.kind not in MODELS:
             raise ValueError(f"unknown device {self.kind}")
-        if self.kind != "nfet_01v8":
-            raise NotImplementedError(f"{self.kind} has no geometry yet")
         if not (math.isfinite(self.w) and math.isfinite(self.l)):
             raise ValueError(f"{self.kind} W {self.w} L {self.l} is not a finite size")
         if self.fingers < 1:
@@ -162,6 +160,8 @@ class Mos:
         Return the li strips of the source and drain contact columns and the
         li pad of the gate contacts, which sit on a poly bar above the diffusion.
         """
+        if self.kind != "nfet_01v8":
+            raise NotImplementedError(f"{self.kind} has no geometry yet")
         r = tech.rules()
         w, l = self.finger_width, self.l
         cut = r["licon.1"]

@@ -6,8 +6,18 @@ from pathlib import Path
 
 import jinja2
 
+from pilaster.blocks.sicell import bias_device, sizes
+
 GENERATOR = "python3 -m pilaster.spice.benches"
 LADDERS = {"ladder.sp": 6, "ladder7.sp": 7}
+
+# Frames of the clocking bench, each (case, input in units of ifs). Case 0 is
+# delayed clocking, 1 conventional clocking and 2 delayed clocking with SUM
+# and DUM 1 mV above VB. Zero is sampled twice in each case before it is
+# read, and the last five frames hold -ifs twice, step up, hold +ifs and
+# step down.
+CLOCKING_FRAMES = [(0, 0), (0, 0), (0, 0), (1, 0), (1, 0), (2, 0), (2, 0), (0, -1), (0, -1), (0, 1), (0, 1), (0, -1)]
+SHIFT_MV = 1
 
 
 def environment():
@@ -33,9 +43,54 @@ def ladder_deck(bits):
     )
 
 
+def bias(table):
+    """Return the template values of the bias diode."""
+    return {"bias_current": f"{table['bias_current_ua']:g}u", "bias_device": bias_device(table)}
+
+
+def loop_deck(table=None):
+    """Return the loop gain deck of the sample-and-hold cell."""
+    table = sizes() if table is None else table
+    return environment().get_template("loop.sp.j2").render(generator=GENERATOR, **bias(table))
+
+
+def clocking_frames(schedule=CLOCKING_FRAMES):
+    """Return each frame's case, input level, shift, clocking and index within its case."""
+    frames = []
+    counts = {}
+    for case, level in schedule:
+        frames.append({"case": case, "level": level, "shift": SHIFT_MV if case == 2 else 0,
+                       "conventional": 1 if case == 1 else 0, "index": counts.get(case, 0)})
+        counts[case] = counts.get(case, 0) + 1
+    return frames
+
+
+def clocking_deck(table=None, schedule=CLOCKING_FRAMES):
+    """Return the clocking deck of the sample-and-hold cell.
+
+    Inputs, clocking and shift change in the hold of the frame before, two
+    cycles into it, over 1 ns.
+    """
+    table = sizes() if table is None else table
+    frames = clocking_frames(schedule)
+    changes = [(f"{{{index - 1}*frame+2*period}}", f"{{{index - 1}*frame+2*period+1n}}", index)
+               for index in range(1, len(frames))]
+    return environment().get_template("clocking.sp.j2").render(
+        generator=GENERATOR, frames=frames, changes=changes, **bias(table))
+
+
+def delay_deck():
+    """Return the delay deck of the clock delay cell."""
+    return environment().get_template("delay.sp.j2").render(generator=GENERATOR)
+
+
 def decks():
     """Return the text of every deck, by file name."""
-    return {name: ladder_deck(bits) for name, bits in LADDERS.items()}
+    texts = {name: ladder_deck(bits) for name, bits in LADDERS.items()}
+    texts["loop.sp"] = loop_deck()
+    texts["clocking.sp"] = clocking_deck()
+    texts["delay.sp"] = delay_deck()
+    return texts
 
 
 def write_decks(out):

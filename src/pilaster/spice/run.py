@@ -16,19 +16,30 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or could not start."""
 
 
-def schematic_deck(deck, netlist, corner="tt", temp=27, vdd=1.8, options=""):
-    """Return a bench deck set up to run alone on a schematic netlist.
+def schematic_deck(deck, netlist, corner="tt", temp=27, vdd=1.8, options="", parameters=None):
+    """Return a bench deck set up to run alone on schematic netlists.
 
-    The bench's own .include of a cell netlist is replaced by the netlist
-    given, and the kit's models, the temperature and vdd are added after the
-    title line, as the sign-off tool adds them.
+    netlist is one netlist file, for a deck that includes one cell, or a
+    mapping from cell name to netlist file. Each .include of a cell netlist
+    from build/spice is replaced by the netlist given for it, and the kit's
+    models, the temperature, vdd and any further parameters are added after
+    the title line, as the sign-off tool adds them.
     """
     lines = deck.splitlines()
-    includes = [index for index, line in enumerate(lines) if re.match(r"\.include\s+\S*/build/spice/", line)]
-    if len(includes) != 1:
-        raise SimulationError("the deck must include exactly one cell netlist from build/spice")
-    lines[includes[0]] = f".include {Path(netlist).resolve()}"
+    pattern = re.compile(r"\.include\s+\S*/build/spice/(\w+)\.spice")
+    includes = [index for index, line in enumerate(lines) if pattern.match(line)]
+    if isinstance(netlist, dict):
+        for index in includes:
+            name = pattern.match(lines[index]).group(1)
+            if name not in netlist:
+                raise SimulationError(f"the deck includes {name}, for which no netlist was given")
+            lines[index] = f".include {Path(netlist[name]).resolve()}"
+    else:
+        if len(includes) != 1:
+            raise SimulationError("the deck must include exactly one cell netlist from build/spice")
+        lines[includes[0]] = f".include {Path(netlist).resolve()}"
     header = [f".lib {tech.model_library()} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+    header += [f".param {name}={value}" for name, value in (parameters or {}).items()]
     if options:
         header.append(f".options {options}")
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"

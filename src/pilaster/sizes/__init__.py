@@ -1,0 +1,1 @@
+"""Committed device sizes"""
