@@ -76,7 +76,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second review read the plan and the specification and raised two cases without simulating them. Both held for the plan. Neither part they concern is built yet, so the first was worked by arithmetic and the second by one device at the corners. The changed plan took up the first case as DR10 and the second as DR11, in the next section, and the rules it settles for the cell and the bank interface are in ``sicell_plan.rst``.
+A second review read the plan and the specification and raised two cases without simulating them. Both held for the plan. Neither part they concern is built yet, so the first was worked by arithmetic and the second by one device at the corners. The changed plan took up the first case as DR10 and the second as DR11, in the next section, and the rules it settles for the cell and the bank interface are in ``sicell.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -115,37 +115,37 @@ DR10 and DR11 are the two cases of the second review in the section above, cases
      - high
      - The OTA's inverting input senses DUM in place of the VB of DR1's fix, so X sits at the potential of DUM in the window and in hold. A bench case shifts SUM and DUM together by 1 mV and prints the resulting offset per mV.
      - The sample-and-hold cell's issue, ``common_na_per_mv`` on the ``clocking`` bench. The bank's issue, the ``interface`` bench.
-     - not built yet
+     - built on the schematic. ``common_na_per_mv`` is -0.12 to 3.99 nA per mV over the corners in the ``clocking`` bench of the sign-off run that added ``sicell.rst``. The ``interface`` bench is not built yet
    * - DR11
      - The second case of the second review. Only in hold did the stored current pass through S3, so X and D dropped by its Ron times the current and Cc carried the drop into G. The settling difference and the injected offset of the sizing objective both cancel this error, so the objective was blind to it.
      - high
      - A second switch S3r, equal to S3 and always on, carries the current from X to node A in the window, and S3 ties A to DUM in hold. D then sees the same drop in both phases. The held gain error becomes a figure of the ``clocking`` bench, a binding row of the project and a term of the ``size`` objective.
      - The sample-and-hold cell's issue, ``held_gain`` row at every corner.
-     - not built yet
+     - built on the schematic. S3r, S3 and a third equal switch S3y are W 10 L 0.15, and ``held_gain`` holds at 0.17 to 0.28 % over the corners in the same run. The row stays pending until the layout exists
    * - DR12
      - At J of 15 uA the falling full-scale step leaves Mm with 5 uA, about 55 uS. The second pole of the Miller loop cannot rise above gm of Mm over the capacitance of G, and the nulling resistor only moves it to 1/(Rc C_G). With 0.43 pF on G the closed loop's time constant was 15.6 ns or more, so about 12 % of the step was still there when the 33.6 ns window closed, and 0.25 % would have taken 94 ns.
      - high
      - J of about 30 uA with the OTA tails cut to about 20 uA, for a supply of 380 uA. The pair is sized for a saturation voltage of 0.2 V at J + ifs, and the sizing keeps 2 ln(400) C_G/gm(J - ifs) under 28 ns at every corner. If the Miller loop cannot meet that and the offset together, a second OTA stage drives G at low impedance and the loop is compensated at X.
      - The sample-and-hold cell's issue, ``cell_settling`` row on the ``clocking`` bench. The bank's issue, ``tap_settling`` row.
-     - not built yet
+     - built on the schematic. With J of 32 uA and a memory pair of W 24 L 1, 2 ln(400) C_G/gm(J - ifs) is 8.4 to 9.8 ns from ``python3 -m pilaster.char.budget``, and ``cell_settling`` holds at 0.014 to 0.22 % in the same sign-off run. The Miller loop met settling and offset together, so no second stage was needed
    * - DR13
      - For a W 8 L 2 pair at tt, 27 C the threshold difference has a sigma of 1.77 mV. Multiplied by the difference of gm between 25 uA and 15 uA it moves the baseline-subtracted weight by about 85 nA, or 0.85 %, and the current factors add about 0.35 %. At word 3F that is 0.58 LSB sigma, enough for about one bank in three to miss 1 LSB on some tap, and the nominal weight rows cannot see it.
      - high
      - The pair is sized for a gain sigma of at most 0.35 % where settling and offset allow. The cell's held gain over a 30-sample draw is printed as a stretch row, and later the bank's weights. The weight rows of the specification stay nominal as written.
      - The sample-and-hold cell's issue, stretch row ``held_gain_mc`` on the ``clocking`` bench.
-     - not built yet
+     - measured, not met. ``held_gain_mc`` has a sigma of 1.27 % over 30 samples at tt against 0.35 %, listed as ``pilaster:miss:held_gain_mc``
    * - DR14
      - The headroom row set VB against the saturation voltage, but D sits at v(DUM) - (Ron + R) i. At ss, 125 C with R of 4.8 kOhm and S3r of W 1 L 0.15, +ifs drops 67 mV, so with DUM at 0.38 V D stood at 0.313 V. That is 53 mV above the pair's 0.26 V against a limit of 0.1 V, and a higher VB would take the headroom of the OTA tail at ss, -40 C.
      - medium
      - The headroom is computed at D and at Y. S3 and S3r are made wide enough for a Ron under 0.5 kOhm, and the pair sizing of DR12 holds at ss, 125 C.
      - The sample-and-hold cell's issue. Its user guide gives both headrooms from an operating point at ss, 125 C at +ifs, and the ``held_gain`` row shows any compression at +ifs.
-     - not built yet
+     - met on the schematic. D and Y keep 0.204 and 0.205 V above the pair's saturation voltage at ss 125 C at +ifs, from ``python3 -m pilaster.char.budget``
    * - DR15
      - X sits (V_G - V_O0)/A1 away from DUM in the window and at the potential of node A in hold. With about 0.15 V of swing on G over full scale and an OTA gain of 60, that step differs by 2.5 mV between +ifs and -ifs, a held gain error of 0.49 to 0.73 % with no mismatch at all. A 50 mV difference between V_G(J) and V_O0 adds 32 to 48 nA of offset to a cell. The Ron of two W 1 switches differs by 2.1 % sigma, so what DR11 leaves is 0.21 to 0.69 % at 3 sigma rather than 0.1 %.
      - medium
      - An OTA gain of at least 300. The injection share of the offset also carries the OTA's terms. S3 and S3r are made wider and drawn interdigitated.
      - The sample-and-hold cell's issue, ``held_gain`` row and ``offset_delayed_na`` on the ``clocking`` bench. The bank's issue, ``injection_offset`` row.
-     - not built yet
+     - in part. The held gain holds, but the OTA's gain is 107 to 133, not 300, listed as ``pilaster:miss:ota_gain``. ``offset_delayed_na`` is -43 to 34 nA over the corners in the sign-off run. The switches are not drawn yet, so their interdigitation waits for the layout
    * - DR16
      - The gate of Sd was the NOR of the four delayed phases. At the end of the window the delayed phase opened S1 directly, but Sd closed one NOR delay later, about 0.3 ns at ss, -40 C. With 10 uA into about 30 fF, IN moved about 100 mV in that gap, twice the ``in_excursion`` limit.
      - medium
@@ -157,9 +157,9 @@ DR10 and DR11 are the two cases of the second review in the section above, cases
      - high
      - The cell's issue compares Cc at G with Cc from D to the OTA output O, which measured 5 to 12 nA per mV, and sizes S2, the hold capacitance and the OTA pair for injection with that connection. The held offset and held gain over a 30-sample draw are printed.
      - The sample-and-hold cell's issue, stretch rows ``offset_mc`` and ``held_gain_mc`` on the ``clocking`` bench.
-     - not built yet
+     - measured on the schematic. A 2 mV source in series with the OTA input moved the held output by 122 to 200 nA per mV with Cc at G and 7 to 44 nA per mV with Cc at O. The offset sigma over 30 samples at tt is 680 nA with Cc at G and 570 nA with Cc at O. The cell keeps Cc at G for its nominal offset, as ``sicell.rst`` explains, and ``offset_mc`` is listed as ``pilaster:miss:offset_mc``
 
 Review of the open rules
 ------------------------
 
-The rules that the two cases of the second review set waited for their own review in a file of open rules. That review is the review of the changed plan, and it has reported, with its findings at DR12 to DR16 in the table above. The changed plan settles every one of those rules, so the file is gone and the rules stand in ``sicell_plan.rst``, where the cell's issue picks them up.
+The rules that the two cases of the second review set waited for their own review in a file of open rules. That review is the review of the changed plan, and it has reported, with its findings at DR12 to DR16 in the table above. The changed plan settles every one of those rules, so the file is gone and the rules stand in ``sicell.rst``, the cell's user guide.

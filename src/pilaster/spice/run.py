@@ -64,8 +64,10 @@ def run(deck, folder, name="run"):
         raise SimulationError(f"{path} did not finish in {TIMEOUT_SECONDS} s") from None
     text = log.read_text() if log.is_file() else ""
 
-    # Fail on any error line, because ngspice exits 0 after many of them
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    # Fail on any error, because ngspice exits 0 after many of them and
+    # sometimes prints one at the end of a progress line
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"\b(error|fatal)\b:", line, re.I)]
     if result.returncode != 0 or errors:
         reason = errors[0].strip() if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{path}: {reason}")

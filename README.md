@@ -18,6 +18,8 @@ You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench,
 | VDD | 1.8 V supply, gates of the series and termination units |
 | VSS | ground, substrate and guard ring |
 
+The second block is `sicell`, the switched-current sample-and-hold cell that stores each tap's input sample on the gate of a memory pair, with its clock delay cell `clkdelay`. Both exist as schematics, and their benches `loop`, `clocking` and `delay` run in the sign-off. `doc/sicell.rst` is their user guide.
+
 ## The Python interface
 
 You build a block from its unit device and write its views. This example draws a six-bit MOCD with units of W 1 um and L 2 um.
