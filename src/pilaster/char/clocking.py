@@ -2,9 +2,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
+
+from pilaster.char import bench_file
 
 HELD_FILE = "clocking_held.txt"
 COLUMNS = ("case", "shift_mv", "frame", "input", "held")
@@ -149,16 +150,6 @@ def figures(frames):
     }
 
 
-def held_path(argument):
-    """Return the file given, or the bench's file in the run folder."""
-    if argument:
-        return Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ClockingError("give a held file or set SIGNOFF_DIR to the run folder")
-    return Path(folder) / HELD_FILE
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pilaster.char.clocking",
@@ -169,7 +160,7 @@ def main(argv=None):
 
     # Judge the run, printing no figure on any failure
     try:
-        results = figures(read_frames(held_path(arguments.file)))
+        results = figures(read_frames(bench_file(arguments.file, HELD_FILE, "held", ClockingError)))
     except ClockingError as error:
         print(f"clocking: {error}", file=sys.stderr)
         return 1

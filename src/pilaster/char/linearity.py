@@ -2,11 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from pilaster.char import bench_file
 
 CURRENTS_FILE = "ladder_currents.txt"
 HEADER = ("word", "isum", "iin")
@@ -104,16 +105,6 @@ def check_input_current(currents, input_currents):
         raise LinearityError(f"the SUM current of word {above[0]} exceeds the IN current")
 
 
-def currents_path(argument):
-    """Return the file given, or the bench's file in the run folder."""
-    if argument:
-        return Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise LinearityError("give a currents file or set SIGNOFF_DIR to the run folder")
-    return Path(folder) / CURRENTS_FILE
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pilaster.char.linearity",
@@ -124,7 +115,7 @@ def main(argv=None):
 
     # Judge the run, printing no figure on any failure
     try:
-        path = currents_path(arguments.file)
+        path = bench_file(arguments.file, CURRENTS_FILE, "currents", LinearityError)
         currents, input_currents = read_currents(path)
         check_input_current(currents, input_currents)
         figures = {"inl_lsb": worst(inl(currents)), "dnl_lsb": worst(dnl(currents))}

@@ -2,11 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from pilaster.char import bench_file
 
 RESPONSE_FILE = "loop_response.txt"
 HEADER = ("frequency", "plus_re", "plus_im", "minus_re", "minus_im")
@@ -145,16 +146,6 @@ def loop_figures(frequencies, responses):
     return figures
 
 
-def response_path(argument):
-    """Return the file given, or the bench's file in the run folder."""
-    if argument:
-        return Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise LoopError("give a response file or set SIGNOFF_DIR to the run folder")
-    return Path(folder) / RESPONSE_FILE
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pilaster.char.loop",
@@ -165,7 +156,7 @@ def main(argv=None):
 
     # Judge the run, printing no figure on any failure
     try:
-        path = response_path(arguments.file)
+        path = bench_file(arguments.file, RESPONSE_FILE, "response", LoopError)
         frequencies, responses = read_response(path)
         figures = loop_figures(frequencies, responses)
     except LoopError as error:
