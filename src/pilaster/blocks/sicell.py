@@ -1,10 +1,8 @@
 """Switched-current sample-and-hold cell"""
 
-import tomllib
-from importlib import resources
-
 from pilaster.cell import Cell
 from pilaster.device import Mos
+from pilaster.sizes import device, read
 
 PORTS = ("IN", "OUT", "DUM", "PHI", "PHID", "VBP", "VDD", "VSS")
 CONNECTIONS = ("gate", "output")
@@ -15,18 +13,7 @@ DEVICE_KEYS = ("memory", "source", "tail", "input_pair", "load", "s1", "s2", "s2
 
 def sizes(path=None):
     """Return the committed sizes, or those of a file given."""
-    if path is None:
-        text = resources.files("pilaster.sizes").joinpath("sicell.toml").read_text()
-    else:
-        with open(path) as handle:
-            text = handle.read()
-    return tomllib.loads(text)
-
-
-def device(table, key, kind):
-    """Return the MOS device of one size entry."""
-    entry = table[key]
-    return Mos(kind, entry["w"], entry["l"], entry.get("fingers", 1))
+    return read("sicell", path)
 
 
 def bias_device(table=None):
@@ -49,8 +36,8 @@ def sicell(table=None, replica=None, compensation=None):
     into X during the delayed phase PHID. S3r joins X to node A always, S3
     ties A to DUM outside the delayed phase, and the replica Rr of two MOCD
     units joins A to Mm's drain D. S3y, always on, joins Mo's drain Y to
-    the output OUT, so that Y and D see the same drop. Cc with the nulling device Rc at the D
-    end runs from D to G or to the OTA output O.
+    the output OUT, so that Y and D see the same drop. Cc with the nulling
+    device Rc at the D end runs from D to G or to the OTA output O.
     """
     table = sizes() if table is None else table
     replica = replica or Mos("nfet_01v8", 2, 2)
