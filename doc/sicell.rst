@@ -74,7 +74,7 @@ The OTA senses DUM, never VB, so a shift of SUM and DUM together moves X with th
      - W 0.42 and W 0.84, L 0.15
      - PHIB and PHIDB for the dummy and S3
 
-Every size lives in ``src/pilaster/sizes/sicell.toml``, which ``blocks.sicell()`` reads. Every device is a kit device, and no instance carries m=. The cell draws 80 uA from VDD.
+Every size lives in ``src/pilaster/sizes/sicell.toml``, which ``blocks.sicell()`` reads. The sizes come from the cell's design study. ``pilaster size`` searches them, and ``doc/size.rst`` compares its best with them. Every device is a kit device, and no instance carries m=. The cell draws 80 uA from VDD.
 
 .. list-table::
    :header-rows: 1

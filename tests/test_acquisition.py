@@ -220,7 +220,7 @@ class FakeRun:
 
     def __call__(self, deck, folder, name="run"):
         # Read the corner, temperature, start and window count back from the deck
-        corner = re.search(r"^\.lib \S+ (\w+)$", deck, re.M).group(1)
+        corner = re.search(r"^\.include \S+/parameters_fet_(\w+)\.spice$", deck, re.M).group(1)
         temp = int(re.search(r"^\.temp (\S+)$", deck, re.M).group(1))
         start = float(re.search(r"^\.ic v\(xdut\.g\)=(\S+)$", deck, re.M).group(1))
         windows = int(re.search(r"^let stop = (\d+) \* framelength$", deck, re.M).group(1))

@@ -1,12 +1,17 @@
 """pilaster command line"""
 
 import argparse
+import math
+import os
 import re
+import shlex
 import sys
 from pathlib import Path
 
-from pilaster import blocks, build, prims, tech
+from pilaster import blocks, build, prims, sizing, tech
+from pilaster.blocks.sicell import sizes as sicell_sizes
 from pilaster.checks.geometry import GeometryError, check
+from pilaster.spice.run import SimulationError
 
 BITS = range(2, 9)
 DEFAULT_UNIT = "nfet_01v8:W=2,L=2"
@@ -110,6 +115,81 @@ def block(args):
     return 1 if findings else 0
 
 
+def positive_number(text):
+    """Return a positive finite number of a command line value."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
+def whole_number(text):
+    """Return an integer of a command line value."""
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not an integer") from None
+
+
+def corner_list(text):
+    """Return the corners of a comma-separated list, each a section of the kit's model library."""
+    corners = [name.strip() for name in text.split(",")]
+    if not all(corners):
+        raise InputError(f"--corners {text} has an empty name")
+    if len(set(corners)) != len(corners):
+        raise InputError(f"--corners {text} names a corner twice")
+    known = tech.model_sections()
+    for corner in corners:
+        if corner not in known:
+            raise InputError(f"--corners names {corner}, which the kit does not have, it has {', '.join(known)}")
+    return corners
+
+
+def size(args, argv):
+    """Size a cell with Optuna over batches of ngspice runs and write the best sizes."""
+
+    # Validate every input before any run
+    if args.trials <= 0:
+        raise InputError(f"--trials {args.trials} is not a positive number of trials")
+    if args.jobs <= 0:
+        raise InputError(f"--jobs {args.jobs} is not a positive number of processes")
+    if args.batch <= 0:
+        raise InputError(f"--batch {args.batch} is not a positive number of trials")
+    corners = corner_list(args.corners)
+    out = Path(args.out) if args.out else sizing.SIZES_FILE
+    if out.exists() and not out.is_file():
+        raise InputError(f"--out {out} exists and is not a file")
+    if not out.parent.is_dir():
+        raise InputError(f"--out {out} lies in no folder")
+    base = sicell_sizes()
+    space = sizing.read_space(args.space)
+    sizing.check_space(space, base)
+    work = output_folder(args.work)
+
+    # Search
+    print(f"size {args.cell}: {args.trials} trials in batches of {args.batch}, corners {', '.join(corners)}, "
+          f"{len(space)} sizes searched", flush=True)
+    simulate = sizing.Simulator(base, space, work, args.fclk, args.ifs, corners, args.jobs)
+    told = sizing.search(space, base, args.trials, args.seed, simulate, args.ifs, args.batch)
+    sizing.write_trials(told, work / "trials.csv")
+    print(f"wrote {work / 'trials.csv'}")
+    best = sizing.best_trial(told)
+    if best is None:
+        print(f"{args.cell}: no trial met the constraints, no sizes written", file=sys.stderr)
+        return 1
+
+    # Write the best sizes and report them
+    command = "pilaster " + shlex.join(argv)
+    out.write_text(sizing.sizes_text(sizing.apply(base, best.values), command))
+    for line in sizing.report(told, best, space, base):
+        print(line)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     parser = Parser(prog="pilaster", description="Matched SKY130 layout primitives and blocks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -121,16 +201,31 @@ def main(argv=None):
     draw.add_argument("--unit", default=DEFAULT_UNIT, help="unit device as DEVICE:W=w,L=l in um")
     draw.add_argument("--centroid", action="store_true", help="place the units in centroid order")
     draw.add_argument("--out", default=".", help="folder for the GDS, netlist and placement record")
+    search = commands.add_parser("size", help="size a cell by Optuna over batches of ngspice runs")
+    search.add_argument("cell", choices=sizing.CELLS)
+    search.add_argument("--fclk", type=positive_number, required=True, help="clock frequency in Hz")
+    search.add_argument("--ifs", type=positive_number, required=True, help="full-scale input current in A")
+    search.add_argument("--trials", type=whole_number, required=True, help="number of trials")
+    search.add_argument("--seed", type=whole_number, required=True, help="seed of the sampler")
+    search.add_argument("--corners", default=",".join(sizing.DEFAULT_CORNERS), help="model corners of the kit")
+    search.add_argument("--jobs", type=whole_number, default=os.cpu_count() or 1, help="ngspice processes at once")
+    search.add_argument("--batch", type=whole_number, default=sizing.BATCH_TRIALS, help="trials in each batch")
+    search.add_argument("--space", help="search space file, by default the committed one")
+    search.add_argument("--out", help="sizes file to write, by default the committed one")
+    search.add_argument("--work", default="build/size/sicell", help="folder for the runs")
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
 
     # Run the command
     if args.command == "build":
         build.build(args.out)
         return 0
+    command = {"block": (draw, block), "size": (search, lambda parsed: size(parsed, argv))}
+    subparser, function = command[args.command]
     try:
-        return block(args)
-    except (InputError, GeometryError, tech.KitError) as error:
-        print(f"{draw.prog}: error: {error}", file=sys.stderr)
+        return function(args)
+    except (InputError, GeometryError, tech.KitError, sizing.SizingError, SimulationError) as error:
+        print(f"{subparser.prog}: error: {error}", file=sys.stderr)
         return 2
 
 

@@ -131,8 +131,15 @@ class Mos:
         """Return the diffusion length of each contact column, left to right."""
         return [self.contact_length] + [self.inner_length] * (self.fingers - 1) + [self.contact_length]
 
-    def netlist_line(self, name, drain, gate, source, bulk):
-        """Return the SPICE line of this device."""
+    def netlist_line(self, name, drain, gate, source, bulk, parameters=None):
+        """Return the SPICE line of this device.
+
+        parameters maps w or l to the name of a netlist parameter that takes
+        the place of that size. The areas, perimeters and square counts then
+        become expressions of it, so that alterparam can change the size.
+        """
+        if parameters:
+            return self._parametric_line(name, drain, gate, source, bulk, parameters)
         finger = self.finger_width
         lengths = self.columns()
         area = {"s": 0.0, "d": 0.0}
@@ -149,6 +156,31 @@ class Mos:
                 f"pd={round(perimeter['d'], 6):g} ps={round(perimeter['s'], 6):g} "
                 f"nrd={round(self.contact_length / finger, 6):g} nrs={round(self.contact_length / finger, 6):g} "
                 f"sa=0 sb=0 sd=0")
+
+    def _parametric_line(self, name, drain, gate, source, bulk, parameters):
+        """Return the SPICE line with parameters in place of W or L."""
+        unknown = set(parameters) - {"w", "l"}
+        if unknown:
+            raise ValueError(f"only w and l can be parameters, not {', '.join(sorted(unknown))}")
+        width = parameters.get("w", f"{self.w:g}")
+        length = parameters.get("l", f"{self.l:g}")
+        finger = f"({width}/{self.fingers})"
+        lengths = self.columns()
+
+        # Sum the column lengths and count the columns of each side
+        total = {"s": 0.0, "d": 0.0}
+        count = {"s": 0, "d": 0}
+        for index, column in enumerate(lengths):
+            side = "s" if index % 2 == 0 else "d"
+            total[side] += column
+            count[side] += 1
+        area = {side: f"{{{finger}*{round(total[side], 6):g}}}" for side in total}
+        perimeter = {side: f"{{2*({round(total[side], 6):g}+{count[side]}*{finger})}}" for side in total}
+        squares = f"{{{self.contact_length:g}/{finger}}}"
+        return (f"X{name} {drain} {gate} {source} {bulk} {self.model} "
+                f"l={{{length}}} w={{{width}}} nf={self.fingers} "
+                f"ad={area['d']} as={area['s']} pd={perimeter['d']} ps={perimeter['s']} "
+                f"nrd={squares} nrs={squares} sa=0 sb=0 sd=0")
 
     def gate_x(self, x):
         """Return the left edge of every gate of a device placed at x."""

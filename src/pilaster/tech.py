@@ -107,6 +107,58 @@ def model_library(kit=KIT):
     return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def model_sections(kit=KIT):
+    """Return the text of each section of the model library, by section name."""
+    path = model_library(kit)
+    if not path.is_file():
+        raise KitError(f"no model library at {path}")
+    sections = re.findall(r"^\.lib\s+(\w+)\s*$(.*?)^\.endl\b", path.read_text(), re.M | re.S)
+    if not sections:
+        raise KitError(f"{path} has no .lib sections")
+    return dict(sections)
+
+
+def corner_models(corner, resistor="nom", capacitor="nom", kit=KIT):
+    """Return the model lines of a process corner with resistors and capacitors at nom, low or high.
+
+    The lines are the kit's section of that corner, with its includes made
+    absolute and its nominal resistor and capacitor files swapped for those
+    of the levels asked for, as the specification's ss and ff corners ask
+    for high and low.
+    """
+    sections = model_sections(kit)
+    if corner not in sections:
+        raise KitError(f"the kit has no corner {corner}, only {', '.join(sections)}")
+    for label, level in (("resistor", resistor), ("capacitor", capacitor)):
+        if level not in ("nom", "low", "high"):
+            raise KitError(f"the {label} level must be nom, low or high, not {level}")
+
+    # Swap the nominal resistor and capacitor files
+    text = sections[corner]
+    if (resistor, capacitor) != ("nom", "nom"):
+        for nominal in ("continuous/parameters_res_nom.spice", "continuous/parameters_cap_nom.spice",
+                        "rescap/res_typical__cap_typical"):
+            if nominal not in text:
+                raise KitError(f"the section {corner} does not include {nominal}")
+        text = text.replace("parameters_res_nom", f"parameters_res_{resistor}")
+        text = text.replace("parameters_cap_nom", f"parameters_cap_{capacitor}")
+        rescap = f"res_{'typical' if resistor == 'nom' else resistor}__cap_{'typical' if capacitor == 'nom' else capacitor}"
+        text = text.replace("res_typical__cap_typical", rescap)
+
+    # Make every include absolute and check that it exists
+    folder = model_library(kit).parent
+    lines = []
+    for line in text.strip().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match:
+            path = folder / match.group(1)
+            if not path.is_file():
+                raise KitError(f"the corner {corner} needs {path}, which does not exist")
+            line = f".include {path}"
+        lines.append(line)
+    return lines
+
+
 def _magic_rules(text):
     """Map each message of the drc section to its value in um."""
     # Join continued lines

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from pilaster.blocks.sicell import bias_device, sizes
+from pilaster.blocks.sicell import bias_device, parameter_name, sizes
 
 GENERATOR = "python3 -m pilaster.spice.benches"
 LADDERS = {"ladder.sp": 6, "ladder7.sp": 7}
@@ -43,15 +43,18 @@ def ladder_deck(bits):
     )
 
 
-def bias(table):
-    """Return the template values of the bias diode."""
-    return {"bias_current": f"{table['bias_current_ua']:g}u", "bias_device": bias_device(table)}
+def bias(table, parameters=None):
+    """Return the template values of the bias diode, searched sizes as netlist parameters."""
+    current = f"{table['bias_current_ua']:g}u"
+    if "bias_current_ua" in (parameters or ()):
+        current = f"{{{parameter_name('bias_current_ua')}*1e-6}}"
+    return {"bias_current": current, "bias_device": bias_device(table, parameters)}
 
 
-def loop_deck(table=None):
+def loop_deck(table=None, parameters=None):
     """Return the loop gain deck of the sample-and-hold cell."""
     table = sizes() if table is None else table
-    return environment().get_template("loop.sp.j2").render(generator=GENERATOR, **bias(table))
+    return environment().get_template("loop.sp.j2").render(generator=GENERATOR, **bias(table, parameters))
 
 
 def clocking_frames(schedule=CLOCKING_FRAMES):
@@ -65,7 +68,7 @@ def clocking_frames(schedule=CLOCKING_FRAMES):
     return frames
 
 
-def clocking_deck(table=None, schedule=CLOCKING_FRAMES):
+def clocking_deck(table=None, schedule=CLOCKING_FRAMES, parameters=None):
     """Return the clocking deck of the sample-and-hold cell.
 
     Inputs, clocking and shift change in the hold of the frame before, two
@@ -76,7 +79,7 @@ def clocking_deck(table=None, schedule=CLOCKING_FRAMES):
     changes = [(f"{{{index - 1}*frame+2*period}}", f"{{{index - 1}*frame+2*period+1n}}", index)
                for index in range(1, len(frames))]
     return environment().get_template("clocking.sp.j2").render(
-        generator=GENERATOR, frames=frames, changes=changes, **bias(table))
+        generator=GENERATOR, frames=frames, changes=changes, **bias(table, parameters))
 
 
 def delay_deck():

@@ -16,14 +16,27 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or could not start."""
 
 
-def schematic_deck(deck, netlist, corner="tt", temp=27, vdd=1.8, options="", parameters=None):
+def error_lines(text):
+    """Return the lines of an ngspice log that report an error.
+
+    ngspice exits 0 after many errors and sometimes prints one at the end of
+    a progress line, so every line is searched.
+    """
+    return [line for line in text.splitlines()
+            if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"\b(error|fatal)\b:", line, re.I)]
+
+
+def schematic_deck(deck, netlist, corner="tt", temp=27, vdd=1.8, options="", parameters=None, models=None):
     """Return a bench deck set up to run alone on schematic netlists.
 
     netlist is one netlist file, for a deck that includes one cell, or a
     mapping from cell name to netlist file. Each .include of a cell netlist
     from build/spice is replaced by the netlist given for it, and the kit's
     models, the temperature, vdd and any further parameters are added after
-    the title line, as the sign-off tool adds them.
+    the title line, as the sign-off tool adds them. The models are the
+    lines of the kit's section of the corner, included file by file, because
+    a .lib statement reads every section of the library and takes about 5 s
+    more. models, a list of model lines, takes their place.
     """
     lines = deck.splitlines()
     pattern = re.compile(r"\.include\s+\S*/build/spice/(\w+)\.spice")
@@ -38,7 +51,8 @@ def schematic_deck(deck, netlist, corner="tt", temp=27, vdd=1.8, options="", par
         if len(includes) != 1:
             raise SimulationError("the deck must include exactly one cell netlist from build/spice")
         lines[includes[0]] = f".include {Path(netlist).resolve()}"
-    header = [f".lib {tech.model_library()} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+    header = list(models) if models is not None else tech.corner_models(corner)
+    header += [f".temp {temp}", f".param vdd={vdd}"]
     header += [f".param {name}={value}" for name, value in (parameters or {}).items()]
     if options:
         header.append(f".options {options}")
@@ -64,10 +78,8 @@ def run(deck, folder, name="run"):
         raise SimulationError(f"{path} did not finish in {TIMEOUT_SECONDS} s") from None
     text = log.read_text() if log.is_file() else ""
 
-    # Fail on any error, because ngspice exits 0 after many of them and
-    # sometimes prints one at the end of a progress line
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or re.search(r"\b(error|fatal)\b:", line, re.I)]
+    # Fail on any error
+    errors = error_lines(text)
     if result.returncode != 0 or errors:
         reason = errors[0].strip() if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{path}: {reason}")

@@ -1,0 +1,2 @@
+[memory]
+w = {low = 12, high = 36}

@@ -1,0 +1,2 @@
+[memory]
+w = {low = 12, high = 35, step = 2}

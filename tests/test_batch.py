@@ -1,0 +1,151 @@
+"""Batched ngspice runs"""
+
+from pathlib import Path
+
+import pytest
+
+from pilaster import blocks, build, tech
+from pilaster.blocks.sicell import sizes
+from pilaster.char.loop import RESPONSE_FILE, loop_figures, read_response
+from pilaster.spice import benches
+from pilaster.spice.batch import Run, batch_deck, control_body, run_batch, split_log
+from pilaster.spice.run import SimulationError, run, schematic_deck
+
+BENCHES = Path(__file__).parent.parent / "benches"
+DECK = "* title\nv1 a 0 1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"
+
+
+def log(*passes, before=""):
+    """Return a log of passes, each a list of lines between its markers, None for no end."""
+    lines = [before] if before else []
+    for index, body in enumerate(passes):
+        lines.append(f"pilaster run {index} begin")
+        if body is not None:
+            lines += body + [f"pilaster run {index} end"]
+    return "\n".join(lines)
+
+
+def test_split_log_passes_clean_runs():
+    assert split_log(log(["fine"], ["fine"]), 2) == [None, None]
+
+
+def test_split_log_fails_the_run_with_the_error():
+    reasons = split_log(log(["fine"], ["Error: no such vector"], ["fine"]), 3)
+    print(reasons)
+    assert reasons == [None, "Error: no such vector", None]
+
+
+def test_split_log_fails_an_unfinished_run_and_those_not_reached():
+    reasons = split_log(log(["fine"], None), 4)
+    print(reasons)
+    assert reasons == [None, "did not finish", "not reached", "not reached"]
+
+
+def test_split_log_fails_every_run_on_an_error_while_loading():
+    reasons = split_log(log(["fine"], ["fine"], before="Error on line 12"), 2)
+    assert reasons == ["loading failed, Error on line 12"] * 2
+
+
+def test_split_log_of_an_empty_log_reaches_nothing():
+    assert split_log("", 2) == ["not reached", "not reached"]
+
+
+def test_batch_deck_sets_parameters_then_temperature(tmp_path):
+    deck = batch_deck(DECK, [Run(tmp_path / "a", -40, {"size_w": 2}), Run(tmp_path / "b", 125, {"size_w": 3})])
+    lines = deck.splitlines()
+    print(deck)
+
+    assert lines.count(".control") == 1 and lines.count(".endc") == 1
+    first = lines.index("alterparam size_w=2")
+    assert lines[first + 1:first + 4] == ["reset", "option temp=-40", f"cd {(tmp_path / 'a').resolve()}"]
+    assert lines.count("wrdata out.txt v(a)") == 2
+
+
+def test_batch_deck_refuses_a_folder_with_a_space(tmp_path):
+    with pytest.raises(SimulationError, match="holds a space"):
+        batch_deck(DECK, [Run(tmp_path / "a b", 27)])
+
+
+@pytest.mark.parametrize("deck", ["* title\nv1 a 0 1\n.end\n", "* t\n.control\nop\n.endc\n.control\nop\n.endc\n"])
+def test_deck_without_one_control_section_fails(deck):
+    with pytest.raises(SimulationError, match="exactly one"):
+        control_body(deck)
+
+
+def loop_setup(folder):
+    """Return the loop deck at tt with memory.w as a parameter."""
+    names = ["memory.w"]
+    table = sizes()
+    netlists = {"sicell": folder / "sicell.spice", "mocd6": folder / "mocd6.spice"}
+    blocks.sicell(table, replica=build.MOCD_UNITS[6], parameters=names).write_spice(netlists["sicell"])
+    blocks.mocd(bits=6, unit=build.MOCD_UNITS[6], centroid=True).write_spice(netlists["mocd6"])
+    deck = schematic_deck(benches.loop_deck(table, parameters=names), netlists, "tt", 27,
+                          parameters={"fclk": 20e6, "ifs": 10e-6, "memory_w": 24}, models=tech.corner_models("tt"))
+    return table, deck
+
+
+def test_failed_run_fails_alone_and_the_next_runs_fresh(tmp_path):
+    """Plant a width of 0, which ngspice refuses, between two good runs."""
+    _table, deck = loop_setup(tmp_path)
+    runs = [Run(tmp_path / name, 27, {"memory_w": width}) for name, width in (("a", 24), ("b", 0), ("c", 20))]
+    reasons = run_batch(deck, runs, tmp_path / "process")
+    print(reasons)
+
+    assert reasons[0] is None and reasons[1] and reasons[2] is None
+    assert len(list((tmp_path / "process").glob("batch_*.sp"))) == 2
+
+    # Compare the run after the failure with the same run alone
+    alone = run_batch(deck, [Run(tmp_path / "alone", 27, {"memory_w": 20})], tmp_path / "alone_process")
+    assert alone == [None]
+    after = loop_figures(*read_response(tmp_path / "c" / RESPONSE_FILE))
+    single = loop_figures(*read_response(tmp_path / "alone" / RESPONSE_FILE))
+    print(f"margin {after['phase_margin_deg']:.4f} after the failure, {single['phase_margin_deg']:.4f} alone")
+    assert after == single
+
+
+def test_batched_loop_equals_the_committed_bench(tmp_path):
+    """Run the committed loop bench on the numeric netlist and the batched one at two widths."""
+    table, deck = loop_setup(tmp_path)
+    runs = [Run(tmp_path / "wide", 27, {"memory_w": 24}), Run(tmp_path / "narrow", 27, {"memory_w": 20})]
+    assert run_batch(deck, runs, tmp_path / "process") == [None, None]
+
+    # Run the bench as sign-off does, numeric sizes and no alterparam
+    for folder, width in (("wide_numeric", 24), ("narrow_numeric", 20)):
+        numeric = tmp_path / folder
+        numeric.mkdir()
+        cell = blocks.sicell(dict(table, memory=dict(table["memory"], w=width)), replica=build.MOCD_UNITS[6])
+        cell.write_spice(numeric / "sicell.spice")
+        netlists = {"sicell": numeric / "sicell.spice", "mocd6": tmp_path / "mocd6.spice"}
+        run(schematic_deck((BENCHES / "loop.sp").read_text(), netlists, "tt", 27, parameters={"fclk": 20e6, "ifs": 10e-6},
+                           models=tech.corner_models("tt")), numeric)
+
+    # Compare the figures
+    for name in ("wide", "narrow"):
+        batched = loop_figures(*read_response(tmp_path / name / RESPONSE_FILE))
+        numeric = loop_figures(*read_response(tmp_path / f"{name}_numeric" / RESPONSE_FILE))
+        print(f"{name}: margin {batched['phase_margin_deg']:.5f} batched, {numeric['phase_margin_deg']:.5f} alone")
+        for figure, value in numeric.items():
+            assert batched[figure] == pytest.approx(value, rel=1e-6, abs=1e-6), figure
+    wide = loop_figures(*read_response(tmp_path / "wide" / RESPONSE_FILE))
+    narrow = loop_figures(*read_response(tmp_path / "narrow" / RESPONSE_FILE))
+    assert wide["phase_margin_deg"] != narrow["phase_margin_deg"]
+
+
+def test_corner_models_swap_resistors_and_capacitors():
+    lines = tech.corner_models("ss", "high", "high")
+    text = "\n".join(lines)
+    print(text)
+
+    assert "parameters_fet_ss.spice" in text and "parameters_cap_high.spice" in text
+    assert "rescap/res_high__cap_high__lin.spice" in text and "_nom" not in text and "typical" not in text
+    assert "parameters_cap_nom.spice" in "\n".join(tech.corner_models("ss"))
+
+
+def test_corner_models_of_an_unknown_corner_fail():
+    with pytest.raises(tech.KitError, match="no corner nokit"):
+        tech.corner_models("nokit")
+
+
+def test_corner_models_of_an_unknown_level_fail():
+    with pytest.raises(tech.KitError, match="nom, low or high"):
+        tech.corner_models("ss", "highest", "high")

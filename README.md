@@ -38,6 +38,12 @@ The command line does the same, writes the placement record too, and checks the 
 pilaster block mocd --bits 6 --unit nfet_01v8:W=1,L=2 --out mocd6
 ```
 
+You size the sample-and-hold cell with one command. It searches the sizes in `src/pilaster/sizes/sicell.search.toml` with Optuna over batches of ngspice runs at the specification's corners, and writes the best to `src/pilaster/sizes/sicell.toml`, the file that `blocks.sicell()` reads. `doc/size.rst` is its user guide.
+
+```sh
+pilaster size sicell --fclk 20e6 --ifs 10e-6 --trials 150 --seed 7
+```
+
 ## Set-up
 
 Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which it does not contain. You then use two commands from the project's root.
@@ -60,5 +66,6 @@ Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A 
 | `src/pilaster` | the package with its technology data, device geometry, primitives, blocks and characterisation |
 | `benches` | the ngspice testbench decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `benchmarks` | scripts that time the package's runs, outside the tests |
 | `tests` | the unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
 | `doc` | the user guide and the design review |
