@@ -48,7 +48,7 @@ The search
 
 The search space file gives a low value, a high value and a step for each searched size, named like ``memory.w`` or ``bias_current_ua``. The command checks every value of every range against the kit's minimum sizes and grid before it runs anything. The committed space keeps the committed sizes on its grid, so that the first trial repeats them and the table compares the best with them.
 
-Each trial runs at tt, ss and ff, each at -40 and 125 C. The ss corner takes the kit's high resistor and capacitor files and ff the low ones, as the specification's corners do. The MOCD that loads the cell is its schematic, where sign-off uses its extraction, so the sizing's figures differ from sign-off's by a few percent.
+Each trial runs at tt, ss and ff, each at -40 and 125 C. The ss corner takes the kit's high resistor and capacitor files and ff the low ones, as the specification's corners do. The MOCD that loads the cell is its schematic, where sign-off uses its extraction, so the sizing's figures differ slightly from sign-off's, as the results below show.
 
 The objective is the sum of three worst figures over the corners and temperatures, each in % of full scale.
 
@@ -89,7 +89,7 @@ A trial whose sizes the kit cannot take, whose simulation reports an error, or w
 Speed
 -----
 
-``benchmarks/size_batch.py [--trials N] [--lib]`` runs the same trials at tt batched and one process a trial, and prints trials per core-second for each and then ``ratio = X``. The issue's goal is a ratio of at least 5. These figures are from three runs of the script on this machine, each run once.
+``benchmarks/size_batch.py [--trials N] [--lib]`` runs the same trials at tt batched and one process a trial, and prints trials per core-second for each and then ``ratio = X``. The goal is a ratio of at least 5. These figures are from three runs of the script on this machine, each run once.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Speed
      - 0.0562
      - 2.30
 
-The goal is not met. A ``.lib`` statement reads every section of the kit's library, which takes about 4.8 s. The sizing includes the corner's files one by one instead, which takes about 0.2 s. A trial then costs about 7.7 core-seconds at one corner, nearly all of it in the ``clocking`` transient of 3.5 s at each temperature, so batching saves only the short load. Even through ``.lib``, as the plan timed the load, two processes a trial save at most about 9.6 of 17.3 s, a ratio of about 2.2, which the run of 32 trials reaches. A ratio of 5 would need a trial to simulate in under a quarter of the load. The miss is listed in ``signoff/pending``.
+The goal is not met. The sizing includes the corner's model files one by one. In the first run of the table, the 14 more processes of one process a trial cost 2.7 core-seconds more, so such a load takes about 0.2 s. A trial at one corner simulates for about 7.5 core-seconds, nearly all of it in the two ``clocking`` transients, so batching saves only the short load. A ``.lib`` statement, as the plan timed the load, reads every section of the kit's library, and the ``--lib`` runs put that at about 5 s a process. Two such loads a trial bound the ratio near (7.5 + 2 x 5) / 7.5, about 2.3, which the run of 32 trials reaches. A ratio of 5 would need a trial to simulate in under a quarter of the load. The miss is listed in ``signoff/pending``.
 
 Results
 -------
