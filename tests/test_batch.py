@@ -4,14 +4,15 @@ from pathlib import Path
 
 import pytest
 
-from pilaster import blocks, build, tech
+from pilaster import blocks, build, sizing, tech
 from pilaster.blocks.sicell import sizes
+from pilaster.char.clocking import HELD_FILE, read_frames
+from pilaster.char.clocking import figures as clocking_figures
 from pilaster.char.loop import RESPONSE_FILE, loop_figures, read_response
 from pilaster.spice import benches
 from pilaster.spice.batch import Run, batch_deck, control_body, run_batch, split_log
 from pilaster.spice.run import SimulationError, run, schematic_deck
 
-BENCHES = Path(__file__).parent.parent / "benches"
 DECK = "* title\nv1 a 0 1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"
 
 
@@ -103,32 +104,52 @@ def test_failed_run_fails_alone_and_the_next_runs_fresh(tmp_path):
     assert after == single
 
 
-def test_batched_loop_equals_the_committed_bench(tmp_path):
-    """Run the committed loop bench on the numeric netlist and the batched one at two widths."""
-    table, deck = loop_setup(tmp_path)
-    runs = [Run(tmp_path / "wide", 27, {"memory_w": 24}), Run(tmp_path / "narrow", 27, {"memory_w": 20})]
-    assert run_batch(deck, runs, tmp_path / "process") == [None, None]
+def numeric_figures(table, folder, corner, levels, temperature):
+    """Return the figures of one point from the benches and numeric netlists of these sizes, as sign-off runs them."""
+    folder.mkdir(parents=True)
+    netlists = {"sicell": folder / "sicell.spice", "clkdelay": folder / "clkdelay.spice",
+                "mocd6": folder / "mocd6.spice"}
+    blocks.sicell(table, replica=build.MOCD_UNITS[6]).write_spice(netlists["sicell"])
+    blocks.clkdelay().write_spice(netlists["clkdelay"])
+    blocks.mocd(bits=6, unit=build.MOCD_UNITS[6], centroid=True).write_spice(netlists["mocd6"])
+    decks = {"loop": benches.loop_deck(table), "clocking": benches.clocking_deck(table)}
+    for bench in sizing.BENCHES:
+        deck = schematic_deck(decks[bench], netlists, corner, temperature,
+                              parameters={"fclk": 20e6, "ifs": 10e-6}, models=tech.corner_models(corner, *levels))
+        run(deck, folder / bench)
+    clocking = clocking_figures(read_frames(folder / "clocking" / HELD_FILE))
+    loop = loop_figures(*read_response(folder / "loop" / RESPONSE_FILE))
+    return {"settling_pct": clocking["settling_pct"], "held_gain_pct": clocking["held_gain_pct"],
+            "offset_na": clocking["offset_delayed_na"], "phase_margin_deg": loop["phase_margin_deg"]}
 
-    # Run the bench as sign-off does, numeric sizes and no alterparam
-    for folder, width in (("wide_numeric", 24), ("narrow_numeric", 20)):
-        numeric = tmp_path / folder
-        numeric.mkdir()
-        cell = blocks.sicell(dict(table, memory=dict(table["memory"], w=width)), replica=build.MOCD_UNITS[6])
-        cell.write_spice(numeric / "sicell.spice")
-        netlists = {"sicell": numeric / "sicell.spice", "mocd6": tmp_path / "mocd6.spice"}
-        run(schematic_deck((BENCHES / "loop.sp").read_text(), netlists, "tt", 27, parameters={"fclk": 20e6, "ifs": 10e-6},
-                           models=tech.corner_models("tt")), numeric)
 
-    # Compare the figures
-    for name in ("wide", "narrow"):
-        batched = loop_figures(*read_response(tmp_path / name / RESPONSE_FILE))
-        numeric = loop_figures(*read_response(tmp_path / f"{name}_numeric" / RESPONSE_FILE))
-        print(f"{name}: margin {batched['phase_margin_deg']:.5f} batched, {numeric['phase_margin_deg']:.5f} alone")
-        for figure, value in numeric.items():
-            assert batched[figure] == pytest.approx(value, rel=1e-6, abs=1e-6), figure
-    wide = loop_figures(*read_response(tmp_path / "wide" / RESPONSE_FILE))
-    narrow = loop_figures(*read_response(tmp_path / "narrow" / RESPONSE_FILE))
-    assert wide["phase_margin_deg"] != narrow["phase_margin_deg"]
+def test_sizing_runner_equals_the_committed_benches(tmp_path):
+    """Size two trials at ss in one batch and run the second alone on its own benches at 125 C.
+
+    The batched decks carry .temp -40, so the pass at 125 C also shows
+    that the temperature set after reset takes effect.
+    """
+    names = list(sizing.read_space())
+    changed = sizing.apply(sizes(), {"memory.w": 20, "nulling.l": 0.3, "capacitor.w": 12.5, "bias_current_ua": 30})
+    simulator = sizing.Simulator(sizes(), names, tmp_path / "sizing", 20e6, 10e-6, ["ss"], jobs=2)
+    results = simulator([sizes(), changed])
+    assert [result.failure for result in results] == ["", ""]
+
+    # Compare the changed trial with its own benches
+    alone = numeric_figures(changed, tmp_path / "alone", "ss", sizing.CORNER_LEVELS["ss"], 125)
+    batched = results[1].points["ss", 125]
+    for name, value in alone.items():
+        print(f"{name}: {batched[name]:.6g} batched, {value:.6g} alone")
+        assert batched[name] == pytest.approx(value, rel=1e-5, abs=1e-4), name
+    assert results[0].points["ss", 125] != batched
+
+    # Compare the supply with J into D and Y and the tail's share of J
+    for result, table in zip(results, (sizes(), changed)):
+        share = table["tail"]["w"] / table["source"]["w"]
+        expected = (2 + share) * table["bias_current_ua"]
+        for point, figures in result.points.items():
+            print(f"{point}: supply {figures['supply_ua']:.2f} uA against {expected:.2f} uA")
+            assert figures["supply_ua"] == pytest.approx(expected, rel=0.02)
 
 
 def test_corner_models_swap_resistors_and_capacitors():
