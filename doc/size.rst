@@ -244,4 +244,4 @@ The objective holds neither the margin nor the mismatch, so the sampler spent th
 Tests
 -----
 
-``tests/test_sizing.py`` checks the search with a small analytic objective in place of ngspice: the same seed gives the same trials, a failed trial is never the best, and a point asked for twice is simulated once. ``tests/test_batch.py`` sizes two trials at ss 125 C in one batch whose decks carry -40 C, runs the second alone on its own benches and numeric netlist, and finds the same figures within a part in 10^5. It also compares the supply current with 2 J plus the tail's share of J, within 2 %. ``tests/test_size_command.py`` runs the command twice at tt with two trials of the bias current alone, finds the same sizes both times, and checks every bad input.
+``tests/test_sizing.py`` checks the search with a small analytic objective in place of ngspice. The same seed gives the same trials, a failed trial is never the best, and a point asked for twice is simulated once. ``tests/test_batch.py`` sizes two trials at ss 125 C in one batch whose decks carry -40 C, runs the second alone on its own benches and numeric netlist, and finds the same figures within a part in 10^5. It also compares the supply current with 2 J plus the tail's share of J, within 2 %. ``tests/test_size_command.py`` runs the command twice at tt with two trials of the bias current alone, finds the same sizes both times, and checks every bad input.

@@ -202,7 +202,7 @@ def main(argv=None):
     draw.add_argument("--centroid", action="store_true", help="place the units in centroid order")
     draw.add_argument("--out", default=".", help="folder for the GDS, netlist and placement record")
     search = commands.add_parser("size", help="size a cell by Optuna over batches of ngspice runs")
-    search.add_argument("cell", choices=sizing.CELLS)
+    search.add_argument("cell", choices=sizing.CELLS, help="cell to size")
     search.add_argument("--fclk", type=positive_number, required=True, help="clock frequency in Hz")
     search.add_argument("--ifs", type=positive_number, required=True, help="full-scale input current in A")
     search.add_argument("--trials", type=whole_number, required=True, help="number of trials")
