@@ -6,21 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from pilaster import blocks, cli, sizing
+from pilaster import blocks, sizing
 from pilaster.blocks.sicell import sizes
+
+from test_cli import run
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 GOOD = ["size", "sicell", "--fclk", "20e6", "--ifs", "10e-6", "--trials", "2", "--seed", "7"]
-
-
-def run(argv, capsys):
-    """Run the command in process and return its exit code, output and error lines."""
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 def replaced(option, value):
