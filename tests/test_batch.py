@@ -1,7 +1,5 @@
 """Batched ngspice runs"""
 
-from pathlib import Path
-
 import pytest
 
 from pilaster import blocks, build, sizing, tech

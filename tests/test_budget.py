@@ -25,7 +25,6 @@ from pilaster.char.budget import (
     point_figures,
     point_rows,
     read_values,
-    readings,
     worst,
     write_csv,
 )

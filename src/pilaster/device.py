@@ -131,6 +131,16 @@ class Mos:
         """Return the diffusion length of each contact column, left to right."""
         return [self.contact_length] + [self.inner_length] * (self.fingers - 1) + [self.contact_length]
 
+    def sides(self):
+        """Return the summed diffusion length and the column count of the source and drain sides."""
+        total = {"s": 0.0, "d": 0.0}
+        count = {"s": 0, "d": 0}
+        for index, length in enumerate(self.columns()):
+            side = "s" if index % 2 == 0 else "d"
+            total[side] += length
+            count[side] += 1
+        return total, count
+
     def netlist_line(self, name, drain, gate, source, bulk, parameters=None):
         """Return the SPICE line of this device.
 
@@ -141,15 +151,9 @@ class Mos:
         if parameters:
             return self._parametric_line(name, drain, gate, source, bulk, parameters)
         finger = self.finger_width
-        lengths = self.columns()
-        area = {"s": 0.0, "d": 0.0}
-        perimeter = {"s": 0.0, "d": 0.0}
-
-        # Sum the area and whole perimeter of source and drain columns
-        for index, length in enumerate(lengths):
-            side = "s" if index % 2 == 0 else "d"
-            area[side] += finger * length
-            perimeter[side] += 2 * (length + finger)
+        total, count = self.sides()
+        area = {side: finger * total[side] for side in total}
+        perimeter = {side: 2 * (total[side] + count[side] * finger) for side in total}
         return (f"X{name} {drain} {gate} {source} {bulk} {self.model} "
                 f"l={self.l:g} w={self.w:g} nf={self.fingers} "
                 f"ad={round(area['d'], 6):g} as={round(area['s'], 6):g} "
@@ -165,15 +169,7 @@ class Mos:
         width = parameters.get("w", f"{self.w:g}")
         length = parameters.get("l", f"{self.l:g}")
         finger = f"({width}/{self.fingers})"
-        lengths = self.columns()
-
-        # Sum the column lengths and count the columns of each side
-        total = {"s": 0.0, "d": 0.0}
-        count = {"s": 0, "d": 0}
-        for index, column in enumerate(lengths):
-            side = "s" if index % 2 == 0 else "d"
-            total[side] += column
-            count[side] += 1
+        total, count = self.sides()
         area = {side: f"{{{finger}*{round(total[side], 6):g}}}" for side in total}
         perimeter = {side: f"{{2*({round(total[side], 6):g}+{count[side]}*{finger})}}" for side in total}
         squares = f"{{{self.contact_length:g}/{finger}}}"

@@ -18,7 +18,7 @@ from pilaster.char.clocking import figures as clocking_figures
 from pilaster.char.loop import RESPONSE_FILE, LoopError, loop_figures, read_response
 from pilaster.spice import benches
 from pilaster.spice.batch import Run, run_batch
-from pilaster.spice.run import SimulationError, schematic_deck
+from pilaster.spice.run import schematic_deck
 
 CELLS = ("sicell",)
 BENCHES = ("loop", "clocking")
@@ -237,11 +237,8 @@ class Simulator:
         models, a function of the corner name, returns the model lines of a
         corner in place of the specification's corner with the kit's files.
         """
-        self.base = base
         self.names = list(names)
         self.folder = Path(folder)
-        self.fclk = fclk
-        self.ifs = ifs
         self.corners = list(corners)
         self.jobs = jobs
         self.count = 0

@@ -109,6 +109,8 @@ def run_batch(deck, runs, folder, name="batch", before=()):
         Path(run.folder).mkdir(parents=True, exist_ok=True)
     if not Ngspice.is_available():
         raise SimulationError("ngspice is not on PATH")
+
+    # Hold ngspice to one thread through this process's environment, because spicelib passes it on unchanged
     os.environ["OMP_NUM_THREADS"] = "1"
 
     # Run what is left until every run is judged
