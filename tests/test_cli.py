@@ -1,5 +1,7 @@
 """Command line tests"""
 
+import json
+import os
 import re
 import subprocess
 import sys
@@ -8,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pilaster import cli
+from pilaster import cli, tech
 
 README = Path(__file__).parent.parent / "README.md"
 ENTRY_POINT = Path(sys.executable).parent / "pilaster"
@@ -115,7 +117,8 @@ BAD_INPUTS = [
     (["--bits", "six"], "invalid int value"),
     ([], "required: --bits"),
     (["--bits", "6", "--unit", "nokit_nfet:W=2,L=2"], "unknown device nokit_nfet"),
-    (["--bits", "6", "--unit", "pfet_01v8:W=2,L=2"], "pfet_01v8 has no geometry yet"),
+    (["--bits", "6", "--unit", "pfet_01v8:W=2,L=2"], "the MOCD takes nfet_01v8 units only"),
+    (["--bits", "6", "--unit", "nfet_01v8:W=4,L=2,NF=2"], "the MOCD takes units of one finger only"),
     (["--bits", "6", "--unit", "nfet_01v8:W=0.415,L=2"], "W 0.415 um per finger is below the kit's minimum of 0.42 um"),
     (["--bits", "6", "--unit", "nfet_01v8:W=2,L=0.145"], "L 0.145 um is below the kit's minimum of 0.15 um"),
     (["--bits", "6", "--unit", "nfet_01v8:W=2.001,L=2"], "W per finger 2.001 um is off the 0.005 um grid"),
@@ -277,3 +280,233 @@ def test_readme_example_runs(tmp_path, monkeypatch):
     print(f"{len(lines)} devices")
     assert len(lines) == 25
     assert all(" l=2 w=1 " in line for line in lines)
+
+
+MIRROR = ["mirror", "--unit", "nfet_01v8:W=2,L=1", "--ratio", "1:1", "--dummies", "--guard", "p"]
+PAIR = ["pair", "--unit", "pfet_01v8:W=4,L=1", "--fingers", "4", "--rows", "2", "--dummies", "--guard", "n"]
+
+
+@pytest.mark.parametrize("arguments", [MIRROR, PAIR], ids=["mirror", "pair"])
+def test_prim_writes_views_and_passes(arguments, capsys, tmp_path):
+    # Run the command of the issue
+    out = tmp_path / "views"
+    code, output, error = run(["prim", *arguments, "--out", str(out)], capsys)
+    print(f"prim {' '.join(arguments)} exits {code}")
+
+    assert (code, error) == (0, "")
+    check_views(out, arguments[0], output)
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{arguments[0]}{suffix}" for suffix in VIEWS)
+
+
+def test_prim_pair_records_both_rows(capsys, tmp_path):
+    code, output, error = run(["prim", *PAIR, "--out", str(tmp_path)], capsys)
+    record = json.loads((tmp_path / "pair.place.json").read_text())
+    print(f"pair exits {code} with rows {[row['name'] for row in record['rows']]}")
+
+    # Check two rows of four pfet units and their end dummies
+    assert (code, error) == (0, "")
+    assert len(record["rows"]) == 2
+    for row in record["rows"]:
+        assert len(row["devices"]) == 4 and len(row["dummies"]) == 2
+        assert row["unit"]["kind"] == "pfet_01v8"
+    lines = device_lines(tmp_path / "pair.spice")
+    assert len(lines) == 12
+    assert all("sky130_fd_pr__pfet_01v8" in line and " l=1 w=4 " in line for line in lines)
+
+
+def test_prim_default_out_and_rows(capsys, tmp_path, monkeypatch):
+    # Draw an nfet pair of one row into the current folder
+    monkeypatch.chdir(tmp_path)
+    code, output, error = run(["prim", "pair", "--unit", "nfet_01v8:W=2,L=1", "--fingers", "2", "--dummies",
+                               "--guard", "p"], capsys)
+    print(f"pair into the current folder exits {code}")
+
+    assert (code, error) == (0, "")
+    check_views(Path("."), "pair", output)
+    record = json.loads((tmp_path / "pair.place.json").read_text())
+    assert len(record["rows"]) == 1
+    assert len(device_lines(tmp_path / "pair.spice")) == 6
+
+
+def test_prim_without_dummies_reports_the_bare_ends(capsys, tmp_path):
+    code, output, error = run(["prim", "pair", "--unit", "nfet_01v8:W=2,L=1", "--fingers", "2", "--guard", "p",
+                               "--out", str(tmp_path)], capsys)
+    lines = output.splitlines()
+    print(f"pair without dummies exits {code}, {lines[-1]}")
+
+    # Check the check finds both ends bare and the views stay
+    assert code == 1
+    assert error == ""
+    assert lines[-3:] == ["pair: row pair has no dummy at its left end", "pair: row pair has no dummy at its right end",
+                          "geometry check findings = 2"]
+    record = json.loads((tmp_path / "pair.place.json").read_text())
+    assert record["rows"][0]["dummies"] == []
+    assert len(device_lines(tmp_path / "pair.spice")) == 4
+
+
+def test_prim_unit_fingers(capsys, tmp_path):
+    code, output, error = run(["prim", "mirror", "--unit", "nfet_01v8:W=4,L=1,NF=2", "--ratio", "1:2", "--dummies",
+                               "--guard", "p", "--out", str(tmp_path)], capsys)
+    print(f"mirror of two-finger units exits {code}")
+
+    assert (code, error) == (0, "")
+    check_views(tmp_path, "mirror", output)
+    lines = device_lines(tmp_path / "mirror.spice")
+    assert lines and all(" l=1 w=4 nf=2 " in line for line in lines)
+
+
+def test_prim_without_guard_reports_the_missing_ring(capsys, tmp_path):
+    # Draw the mirror of the issue without its ring
+    code, output, error = run(["prim", *MIRROR[:-2], "--out", str(tmp_path)], capsys)
+    lines = output.splitlines()
+    print(f"mirror without a ring exits {code}, {lines[-1]}")
+
+    assert code == 1
+    assert error == ""
+    assert "mirror: block has no guard ring in its record" in lines
+    assert lines[-1] == "geometry check findings = 1"
+    for suffix in VIEWS:
+        assert (tmp_path / f"mirror{suffix}").is_file()
+
+
+@pytest.mark.parametrize("arguments", [MIRROR, PAIR], ids=["mirror", "pair"])
+def test_primitive_draws_the_command_cell_without_writing(arguments, capsys, tmp_path, monkeypatch):
+    # Draw the cell in an empty folder
+    here = tmp_path / "here"
+    here.mkdir()
+    monkeypatch.chdir(here)
+    cell = cli.primitive(arguments)
+    print(f"primitive {' '.join(arguments)} draws {cell.name} with ports {cell.ports}")
+
+    assert cell.name == arguments[0]
+    assert list(here.iterdir()) == []
+
+    # Compare its netlist with the one the command writes
+    out = tmp_path / "views"
+    code, _output, error = run(["prim", *arguments, "--out", str(out)], capsys)
+    assert (code, error) == (0, "")
+    assert cell.spice() == (out / f"{arguments[0]}.spice").read_text()
+
+
+@pytest.mark.parametrize("arguments, fragment", [
+    (["nokit"], "invalid choice: 'nokit'"),
+    (MIRROR[:3], "a mirror needs --ratio M:N"),
+    (PAIR[:-1] + ["p"], "pfet_01v8 units need the n guard ring, not p"),
+])
+def test_primitive_raises_input_error(arguments, fragment, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(cli.InputError) as raised:
+        cli.primitive(arguments)
+    print(f"primitive {' '.join(arguments)} raises {raised.value}")
+
+    assert fragment in str(raised.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+PRIM_BAD_INPUTS = [
+    (MIRROR[:3] + ["--ratio", "0:1"], "ratio 0:1 needs at least one unit on each side"),
+    (MIRROR[:3] + ["--ratio", "1:0"], "ratio 1:0 needs at least one unit on each side"),
+    (MIRROR[:3] + ["--ratio", "1:x"], "ratio '1:x' is not two whole numbers M:N"),
+    (MIRROR[:3] + ["--ratio", "1.5:1"], "ratio '1.5:1' is not two whole numbers M:N"),
+    (["mirror", "--unit", "nokit_nfet:W=2,L=1", "--ratio", "1:1"], "unknown device nokit_nfet"),
+    (MIRROR[:-1] + ["q"], "argument --guard: invalid choice: 'q'"),
+    (MIRROR[:-1] + ["n"], "nfet_01v8 units need the p guard ring, not n"),
+    (PAIR[:-1] + ["p"], "pfet_01v8 units need the n guard ring, not p"),
+    (PAIR[:3] + ["--fingers", "0"], "fingers must be a whole number of at least 1, not 0"),
+    (PAIR[:3] + ["--fingers", "3"], "a pair of 3 fingers a device has no common centroid"),
+    (PAIR[:3] + ["--fingers", "two"], "'two' is not an integer"),
+    (PAIR[:5] + ["--rows", "3"], "rows must be 1 or 2, not 3"),
+    (MIRROR[:3], "a mirror needs --ratio M:N"),
+    (PAIR[:3], "a pair needs --fingers K"),
+    (MIRROR[:1] + MIRROR[3:], "the following arguments are required: --unit"),
+    (MIRROR + ["--fingers", "2"], "--fingers belongs to a pair, not to a mirror"),
+    (PAIR + ["--ratio", "1:1"], "--ratio belongs to a mirror, not to a pair"),
+    (["pair", "--unit", "nfet_01v8:W=2,L=1", "--fingers", "2", "--well", "VDD"], "--well VDD needs a pfet unit"),
+    (PAIR + ["--well", "GA"], "the well net must be a net name other than a drain or gate"),
+    (MIRROR[:2] + ["nfet_01v8:W=4,L=1,NF=0"] + MIRROR[3:], "has NF '0', which is not a whole number of at least 1"),
+    (MIRROR[:2] + ["nfet_01v8:W=4,L=1,NF=3"] + MIRROR[3:], "W per finger 1.33333 um is off the 0.005 um grid"),
+    (["nokit", "--unit", "nfet_01v8:W=2,L=1"], "invalid choice: 'nokit'"),
+]
+
+
+@pytest.mark.parametrize("arguments, fragment", PRIM_BAD_INPUTS)
+def test_prim_bad_input_fails_in_one_line(arguments, fragment, capsys, tmp_path, monkeypatch):
+    # Run from an empty folder into an empty folder
+    here = tmp_path / "here"
+    here.mkdir()
+    monkeypatch.chdir(here)
+    out = tmp_path / "out"
+    out.mkdir()
+    code, output, error = run(["prim", *arguments, "--out", str(out)], capsys)
+
+    check_refused(code, output, error, fragment)
+    assert code == 2
+    assert list(out.iterdir()) == []
+    assert list(here.iterdir()) == []
+
+
+# Each command with arguments that are good apart from the kit
+KIT_COMMANDS = {
+    "build": lambda folder: ["build", "--out", str(folder)],
+    "block": lambda folder: ["block", "mocd", "--bits", "6", "--out", str(folder)],
+    "prim": lambda folder: ["prim", *MIRROR, "--out", str(folder)],
+    "size": lambda folder: ["size", "sicell", "--fclk", "20e6", "--ifs", "10e-6", "--trials", "1", "--seed", "7",
+                            "--out", str(folder / "sizes.toml"), "--work", str(folder)],
+}
+
+
+def broken_kit(case, tmp_path):
+    """Return the PDK_ROOT of a broken kit case, None to leave it unset, and the message it gives."""
+    if case == "unset":
+        return None, "PDK_ROOT is not set"
+    if case == "empty folder":
+        root = tmp_path / "nokit"
+        root.mkdir()
+        return root, f"PDK_ROOT {root} holds no {tech.KIT} kit"
+    if case == "folder without the kit":
+        root = tmp_path / "kits"
+        (root / "nokit").mkdir(parents=True)
+        return root, f"PDK_ROOT {root} holds no {tech.KIT} kit"
+    if case == "missing folder":
+        root = tmp_path / "nokit"
+        return root, f"PDK_ROOT {root} is not a folder"
+
+    # Leave the kit folder empty
+    root = tmp_path / "kits"
+    (root / tech.KIT).mkdir(parents=True)
+    return root, f"PDK_ROOT {root} holds a {tech.KIT} kit that pilaster cannot read"
+
+
+@pytest.mark.parametrize("case", ["unset", "empty folder", "folder without the kit", "missing folder", "empty kit"])
+@pytest.mark.parametrize("command", sorted(KIT_COMMANDS))
+def test_broken_kit_fails_in_one_line(command, case, tmp_path):
+    # Run the installed command without a usable kit
+    root, fragment = broken_kit(case, tmp_path)
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if root is not None:
+        environment["PDK_ROOT"] = str(root)
+    out = tmp_path / "out"
+    result = subprocess.run([str(ENTRY_POINT), *KIT_COMMANDS[command](out)], capture_output=True, text=True,
+                            env=environment, timeout=300)
+    print(f"{command} with PDK_ROOT {case} exits {result.returncode}: {result.stderr.strip()}")
+
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith(f"pilaster {command}: error: {fragment}")
+    assert not out.exists()
+
+
+def test_module_without_kit_fails_in_one_line(tmp_path):
+    # Run the module as python3 -m does, with PDK_ROOT unset
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "pilaster.cli", "prim", *PAIR, "--out", str(out)],
+                            capture_output=True, text=True, env=environment, timeout=300)
+    print(f"python -m pilaster.cli without PDK_ROOT exits {result.returncode}: {result.stderr.strip()}")
+
+    assert (result.returncode, result.stdout) == (2, "")
+    message = f"PDK_ROOT is not set, set it to the folder that holds the {tech.KIT} kit"
+    assert result.stderr == f"pilaster prim: error: {message}\n"
+    assert not out.exists()

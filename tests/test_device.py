@@ -59,17 +59,33 @@ def test_finger_off_grid_fails():
         Mos("nfet_01v8", 10, 1, 3)
 
 
-def test_pfet_has_a_netlist_line_but_no_geometry_yet():
+def test_pfet_drawn_under_p_implant():
     pfet = Mos("pfet_01v8", 2, 2)
     line = pfet.netlist_line("J", "D", "B", "VDD", "VDD")
     print(line)
     assert line.startswith("XJ D B VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1")
 
-    # Refuse to draw it
-    layout = db.Layout()
-    cell = layout.create_cell("top")
-    with pytest.raises(NotImplementedError, match="pfet_01v8 has no geometry yet"):
-        pfet.draw(Canvas(layout, cell), 0, 0)
+    # Put the diffusion under psdm with the kit's enclosure and nothing under nsdm
+    layout, cell, _terminals = drawn(pfet)
+    diffusion = region(layout, cell, "diff")
+    implant = region(layout, cell, "psdm")
+    enclosure = tech.rule("nsd.5a")
+    print(f"psdm {implant.bbox()}, diffusion {diffusion.bbox()}")
+    assert (diffusion.sized(round(enclosure * 1000)) - implant).is_empty()
+    assert region(layout, cell, "nsdm").is_empty()
+
+
+@pytest.mark.parametrize("kind, rule", [("nfet_01v8", "licon.14"), ("pfet_01v8", "licon.9 + psdm.5a")])
+def test_gate_contacts_keep_their_space(kind, rule):
+    # Measure from the diffusion's top edge to the lowest poly contact
+    mos = Mos(kind, 2, 1)
+    layout, cell, _terminals = drawn(mos)
+    top = region(layout, cell, "diff").bbox().top
+    contacts = region(layout, cell, "licon") & region(layout, cell, "poly")
+    space = (contacts.bbox().bottom - top) / 1000
+    print(f"{kind} gate contacts {space:g} um above the diffusion, rule {rule} {tech.rule(rule):g} um")
+    assert space == pytest.approx(max(tech.rule("licon.14"), tech.rule(rule)))
+    assert space > tech.rule("licon.14") or kind == "nfet_01v8"
 
 
 @pytest.mark.parametrize("w, l, fingers, minimum", [

@@ -482,6 +482,16 @@ def test_bad_gds_fails(mocd6, tmp_path, name, capsys):
         ("ring_kind.json", "not p or n"),
         ("ring_box.json", r"gives guard_rings\[0\]\.outer as .*, not four numbers"),
         ("other_cell.json", "holds no cell mocd9"),
+        ("unit_kind.json", r"gives rows\[0\]\.unit\.kind as 'nokit_nfet', not nfet_01v8 or pfet_01v8"),
+        ("no_kind.json", r"lacks rows\[0\]\.unit\.kind"),
+        ("group.json", r"gives rows\[0\]\.group as 7, not a name"),
+        ("orientation.json", r"gives rows\[0\]\.orientation as 0, not R0, MY, R180 or MX"),
+        ("orientation_r90.json", r"gives rows\[0\]\.orientation as 'R90', not R0, MY, R180 or MX"),
+        ("ring_well.json", r"gives guard_rings\[0\]\.well as \[1, 2, 3\], not four numbers"),
+        ("p_ring_well.json", r"gives guard_rings\[0\]\.well for a p ring, which has no n-well"),
+        ("wells_box.json", r"gives wells\[0\]\.box\[2\] as 'wide', not a number"),
+        ("group_orientation.json", "gives the rows of group ladder different orientations, MX and R0"),
+        ("group_unit.json", "gives the rows of group ladder different units"),
     ],
 )
 def test_bad_record_fails(mocd6, name, reason, capsys):
@@ -523,6 +533,38 @@ RING_WIDTH = 0.41
 IMPLANT = 0.125
 
 
+def draw_ring(box, inner, implant, top_gaps=None):
+    """Draw a contacted tap ring of four abutting boxes around a box and return its outer box."""
+    x0, y0, x1, y1 = inner
+    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+    sides = {
+        "bottom": (outer[0], outer[1], outer[2], y0),
+        "top": (outer[0], y1, outer[2], outer[3]),
+        "left": (outer[0], y0, x0, y1),
+        "right": (x1, y0, outer[2], y1),
+    }
+    for name, side in sides.items():
+        box("tap", *side)
+        box("li", *side)
+        box(implant, side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+
+        # Contact the side at an even spacing, with wider gaps after the contacts named
+        gaps = (top_gaps or {}) if name == "top" else {}
+        horizontal = name in ("bottom", "top")
+        start, end = (x0, x1) if horizontal else (y0, y1)
+        middle = (side[1] + side[3]) / 2 if horizontal else (side[0] + side[2]) / 2
+        low = start + 0.1
+        count = 0
+        while low + CUT <= end:
+            if horizontal:
+                box("licon", low, middle - CUT / 2, low + CUT, middle + CUT / 2)
+            else:
+                box("licon", middle - CUT / 2, low, middle + CUT / 2, low + CUT)
+            low += CUT + gaps.get(count, SPACE)
+            count += 1
+    return outer
+
+
 def draw_small(folder, dummies=("DUMMY_LEFT", "DUMMY_RIGHT"), top_gaps=None, implant_of_b="nsdm", stray=False):
     """Write the small cell and its record and return their paths."""
     layout = db.Layout()
@@ -550,33 +592,7 @@ def draw_small(folder, dummies=("DUMMY_LEFT", "DUMMY_RIGHT"), top_gaps=None, imp
             unit(index * PITCH, 4.0, "nsdm")
 
     # Close the ring from four abutting boxes
-    x0, y0, x1, y1 = INNER
-    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
-    sides = {
-        "bottom": (outer[0], outer[1], outer[2], y0),
-        "top": (outer[0], y1, outer[2], outer[3]),
-        "left": (outer[0], y0, x0, y1),
-        "right": (x1, y0, outer[2], y1),
-    }
-    for name, side in sides.items():
-        box("tap", *side)
-        box("li", *side)
-        box("psdm", side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
-
-        # Contact the side at an even spacing, with wider gaps after the contacts named
-        gaps = (top_gaps or {}) if name == "top" else {}
-        horizontal = name in ("bottom", "top")
-        start, end = (x0, x1) if horizontal else (y0, y1)
-        middle = (side[1] + side[3]) / 2 if horizontal else (side[0] + side[2]) / 2
-        low = start + 0.1
-        count = 0
-        while low + CUT <= end:
-            if horizontal:
-                box("licon", low, middle - CUT / 2, low + CUT, middle + CUT / 2)
-            else:
-                box("licon", middle - CUT / 2, low, middle + CUT / 2, low + CUT)
-            low += CUT + gaps.get(count, SPACE)
-            count += 1
+    outer = draw_ring(box, INNER, "psdm", top_gaps)
 
     # Record the placement
     rows = [{
@@ -681,3 +697,315 @@ def test_unrecorded_device_inside_ring_passes(mocd6, tmp_path):
     cell.shapes(layer_of(layout, "nsdm")).insert(db.DBox(9.9, inner[1] + 0.0, 12.1, inner[1] + 0.4))
 
     assert findings_of(*write_case(tmp_path, layout, record)) == []
+
+
+# A second small cell, one matched group of two rows of two units with a
+# dummy at each end, its gate heads above the diffusion as in R0. A pfet
+# group stands in an n ring with the ring's n-well, or in an n-well of its
+# own recorded without a ring. An nfet group stands in a p ring.
+PAIR = "pair"
+NO_RING = f"{PAIR}: block has no guard ring in its record"
+HEAD = 0.4
+TAIL = 0.15
+TOP_ROW = 2.2
+PAIR_ROWS = {"bottom": (0.0, ["A1", "B1"]), "top": (TOP_ROW, ["B2", "A2"])}
+PAIR_INNER = (-0.9, -0.6, 6.5, 4.0)
+WELL_OF_DIFFUSION = tech.rule("diff/tap.8")
+WELL_OF_TAP = tech.rule("diff/tap.10")
+NWELL_SPACE = tech.rule("diff/tap.9")
+IMPLANTS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
+TAP_IMPLANTS = {"p": "psdm", "n": "nsdm"}
+RING_NETS = {"p": "VSS", "n": "VDD"}
+SIDE_NAMES = ("left", "bottom", "right", "top")
+
+
+def pair_slots():
+    """Return the row, name and x of every unit and dummy of the pair, row by row."""
+    slots = []
+    for row, (_y, devices) in PAIR_ROWS.items():
+        names = [f"DUMMY_{row.upper()}_LEFT", *devices, f"DUMMY_{row.upper()}_RIGHT"]
+        slots += [(row, name, round(index * PITCH, 4)) for index, name in enumerate(names)]
+    return slots
+
+
+def pair_diffusion(name):
+    """Return the diffusion box of one unit or dummy of the pair."""
+    row, x = next((row, x) for row, slot, x in pair_slots() if slot == name)
+    y = PAIR_ROWS[row][0]
+    return (x - CONTACT_LENGTH, y, x + UNIT_L + CONTACT_LENGTH, y + UNIT_W)
+
+
+def grown(box, enclosures):
+    """Grow a box by an enclosure on each side, given by side name."""
+    return (box[0] - enclosures["left"], box[1] - enclosures["bottom"],
+            box[2] + enclosures["right"], box[3] + enclosures["top"])
+
+
+def around(enclosure, **sides):
+    """Return an enclosure on every side, with the sides named set apart."""
+    return {side: sides.get(side, enclosure) for side in SIDE_NAMES}
+
+
+def draw_pair(folder, kind="pfet_01v8", ring="n", ring_well=None, row_well=None, well_cuts=(), stray_well=None,
+              wider=None, flipped=(), orientation="R0"):
+    """Write the pair cell and its record and return their paths.
+
+    ring_well and row_well give the n-well's enclosure of the ring's outer
+    box and of the rows' diffusion on each side, well_cuts boxes cut from the
+    n-well and stray_well one more n-well box that the record does not list.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(PAIR)
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*tech.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    # Draw every unit and dummy, with its gate head below the diffusion when flipped
+    for _row, name, _x in pair_slots():
+        x0, y0, x1, y1 = pair_diffusion(name)
+        if name == wider:
+            y1 += GRID
+        box("diff", x0, y0, x1, y1)
+        box(IMPLANTS[kind], x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        gate = x0 + CONTACT_LENGTH
+        if name in flipped:
+            box("poly", gate, y0 - HEAD, gate + UNIT_L, y0 + UNIT_W + TAIL)
+            box("poly", gate - 0.1, y0 - HEAD, gate + UNIT_L + 0.1, y0 - 0.1)
+        else:
+            box("poly", gate, y0 - TAIL, gate + UNIT_L, y0 + UNIT_W + HEAD)
+            box("poly", gate - 0.1, y0 + UNIT_W + 0.1, gate + UNIT_L + 0.1, y0 + UNIT_W + HEAD)
+
+    # Close the ring and cover an n ring with its n-well
+    wells = []
+    rings = []
+    if ring:
+        outer = draw_ring(box, PAIR_INNER, TAP_IMPLANTS[ring])
+        rings.append({"kind": ring, "net": RING_NETS[ring], "outer": [round(value, 4) for value in outer],
+                      "inner": list(PAIR_INNER)})
+        if ring == "n":
+            well = grown(outer, ring_well or around(WELL_OF_TAP))
+            wells.append(well)
+            rings[0]["well"] = [round(value, 4) for value in well]
+
+    # Draw an n-well around the rows alone
+    recorded = []
+    if row_well:
+        boxes = [pair_diffusion(name) for _row, name, _x in pair_slots()]
+        extent = (min(box[0] for box in boxes), min(box[1] for box in boxes),
+                  max(box[2] for box in boxes), max(box[3] for box in boxes))
+        well = grown(extent, row_well)
+        wells.append(well)
+        recorded.append({"net": "VDD", "box": [round(value, 4) for value in well]})
+    if stray_well:
+        wells.append(stray_well)
+
+    # Draw the n-well less its cuts
+    drawn = db.Region()
+    for well in wells:
+        drawn.insert(db.DBox(*well).to_itype(layout.dbu))
+    for cut in well_cuts:
+        drawn -= db.Region(db.DBox(*cut).to_itype(layout.dbu))
+    cell.shapes(layout.layer(*tech.layer("nwell"))).insert(drawn)
+
+    # Record the placement
+    rows = []
+    for row, (y, devices) in PAIR_ROWS.items():
+        slots = [(name, x) for slot_row, name, x in pair_slots() if slot_row == row]
+        rows.append({
+            "name": row,
+            "group": PAIR,
+            "unit": {"kind": kind, "w": UNIT_W, "l": UNIT_L, "fingers": 1},
+            "pitch": PITCH,
+            "y": y,
+            "orientation": orientation,
+            "devices": [{"name": name, "x": x, "role": "matched", "device": name[0]}
+                        for name, x in slots if name in devices],
+            "dummies": [{"name": name, "x": x, "role": "dummy"} for name, x in slots if name not in devices],
+        })
+    record = {"cell": PAIR, "rows": rows, "guard_rings": rings}
+    if recorded:
+        record["wells"] = recorded
+    gds = folder / f"{PAIR}.gds"
+    layout.write(str(gds))
+    placement = folder / f"{PAIR}.place.json"
+    placement.write_text(json.dumps(record, indent=2))
+    return gds, placement
+
+
+def pair_entries():
+    """Return the row, role and name of every unit and dummy in the order of the record."""
+    entries = []
+    for row, (_y, devices) in PAIR_ROWS.items():
+        names = [name for slot_row, name, _x in pair_slots() if slot_row == row]
+        entries += [(row, "device", name) for name in names if name in devices]
+        entries += [(row, "dummy", name) for name in names if name not in devices]
+    return entries
+
+
+@pytest.mark.parametrize("kind, ring", [("pfet_01v8", "n"), ("nfet_01v8", "p")], ids=["pfet", "nfet"])
+def test_pair_passes(tmp_path, kind, ring):
+    print(f"pair of {kind} drawn whole in a {ring} ring")
+    assert findings_of(*draw_pair(tmp_path, kind=kind, ring=ring)) == []
+
+
+def test_pair_without_ring_reports_only_the_ring(tmp_path, capsys):
+    gds, placement = draw_pair(tmp_path, ring=None, row_well=around(WELL_OF_DIFFUSION))
+
+    print("pair of pfet_01v8 drawn in an n-well of its own at the kit's enclosure")
+    assert findings_of(gds, placement) == [NO_RING]
+    capsys.readouterr()
+    assert main([str(gds), str(placement)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [NO_RING]
+
+
+@pytest.mark.parametrize("short", [True, False], ids=["under_rule", "at_rule"])
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_pfet_well_either_side_of_limit(tmp_path, side, short):
+    enclosure = round(WELL_OF_DIFFUSION - GRID, 4) if short else WELL_OF_DIFFUSION
+    named = [(row, role, name) for row, role, name in pair_entries()
+             if (side == "left" and name.endswith("_LEFT")) or (side == "top" and row == "top")]
+
+    print(f"n-well {enclosure:g} um beyond the diffusion on the {side} side")
+    findings = findings_of(*draw_pair(tmp_path, ring=None, row_well=around(WELL_OF_DIFFUSION, **{side: enclosure})))
+    expected = [f"{PAIR}: row {row} {role} {name} has {enclosure:g} um of n-well enclosure, "
+                f"less than the kit's {WELL_OF_DIFFUSION:g} um (diff/tap.8)" for row, role, name in named]
+    assert findings == [NO_RING] + (expected if short else [])
+
+
+@pytest.mark.parametrize("left, bottom", [(GRID, 2 * GRID), (2 * GRID, GRID)], ids=["bottom_least", "left_least"])
+def test_pfet_least_well_enclosure_named(tmp_path, left, bottom):
+    x0, y0, x1, y1 = pair_diffusion("DUMMY_BOTTOM_LEFT")
+    well_left, well_bottom = x0 - WELL_OF_DIFFUSION, y0 - WELL_OF_DIFFUSION
+
+    # Cut a notch into the n-well beside the dummy and another below it
+    cuts = [(well_left - 0.1, y0, well_left + left, y1), (x0, well_bottom - 0.1, x1, well_bottom + bottom)]
+
+    print(f"n-well notched {left * 1000:g} nm at the left and {bottom * 1000:g} nm below DUMMY_BOTTOM_LEFT")
+    findings = findings_of(*draw_pair(tmp_path, ring=None, row_well=around(WELL_OF_DIFFUSION), well_cuts=cuts))
+    least = round(WELL_OF_DIFFUSION - max(left, bottom), 4)
+    assert findings == [NO_RING, f"{PAIR}: row bottom dummy DUMMY_BOTTOM_LEFT has {least:g} um of n-well enclosure, "
+                        f"less than the kit's {WELL_OF_DIFFUSION:g} um (diff/tap.8)"]
+
+
+@pytest.mark.parametrize("left, fault", [(4.7, "lies outside any n-well"), (5.3, "lies partly outside the n-well")],
+                         ids=["outside", "partly"])
+def test_pfet_outside_well_named(tmp_path, left, fault):
+    # Cut the corner of the n-well at DUMMY_TOP_RIGHT
+    cut = (left, TOP_ROW - 0.1, 7.0, 4.0)
+
+    print(f"n-well cut right of x = {left:g} um in the top row")
+    findings = findings_of(*draw_pair(tmp_path, ring=None, row_well=around(WELL_OF_DIFFUSION), well_cuts=[cut]))
+    assert findings == [NO_RING, f"{PAIR}: row top dummy DUMMY_TOP_RIGHT {fault}"]
+
+
+@pytest.mark.parametrize("short", [True, False], ids=["under_rule", "at_rule"])
+def test_ring_well_either_side_of_limit(tmp_path, short):
+    enclosure = round(WELL_OF_TAP - GRID, 4) if short else WELL_OF_TAP
+
+    print(f"n-well {enclosure:g} um beyond the n ring's tap on the right side")
+    findings = findings_of(*draw_pair(tmp_path, ring_well=around(WELL_OF_TAP, right=enclosure)))
+    expected = [f"{PAIR}: guard ring n VDD has {enclosure:g} um of n-well enclosure, "
+                f"less than the kit's {WELL_OF_TAP:g} um (diff/tap.10)"]
+    assert findings == (expected if short else [])
+
+
+@pytest.mark.parametrize("left, top", [(GRID, 2 * GRID), (2 * GRID, GRID)], ids=["top_least", "left_least"])
+def test_ring_least_well_enclosure_named(tmp_path, left, top):
+    sides = around(WELL_OF_TAP, left=round(WELL_OF_TAP - left, 4), top=round(WELL_OF_TAP - top, 4))
+
+    print(f"n-well short of the kit's enclosure of the n ring by {left * 1000:g} nm at the left "
+          f"and {top * 1000:g} nm at the top")
+    least = round(WELL_OF_TAP - max(left, top), 4)
+    assert findings_of(*draw_pair(tmp_path, ring_well=sides)) == [
+        f"{PAIR}: guard ring n VDD has {least:g} um of n-well enclosure, "
+        f"less than the kit's {WELL_OF_TAP:g} um (diff/tap.10)"
+    ]
+
+
+def test_ring_without_well_named(tmp_path):
+    # Cut away the n ring's n-well
+    cut = grown(PAIR_INNER, around(2.0))
+
+    print("n ring drawn without its n-well")
+    findings = findings_of(*draw_pair(tmp_path, well_cuts=[cut]))
+    assert findings == [f"{PAIR}: guard ring n VDD lies outside any n-well"] + [
+        f"{PAIR}: row {row} {role} {name} lies outside any n-well" for row, role, name in pair_entries()
+    ]
+
+
+@pytest.mark.parametrize(
+    "wider, expected",
+    [
+        ("A1", "row bottom device A1 differs from device B1 in its diffusion"),
+        ("A2", "row top device A2 differs from device A1 of row bottom in its diffusion"),
+    ],
+    ids=["bottom_row", "top_row"],
+)
+def test_pair_unit_one_grid_step_wider(tmp_path, wider, expected):
+    print(f"unit {wider} widened by 5 nm")
+    assert findings_of(*draw_pair(tmp_path, wider=wider)) == [f"{PAIR}: {expected}"]
+
+
+@pytest.mark.parametrize(
+    "flipped, expected",
+    [
+        ("A1", "row bottom device A1 is drawn in another orientation than device B1"),
+        ("B2", "row top device B2 is drawn in another orientation than device A1 of row bottom"),
+        ("DUMMY_TOP_RIGHT", "row top dummy DUMMY_TOP_RIGHT is drawn in another orientation than device A1 "
+                            "of row bottom"),
+    ],
+    ids=["first_unit", "top_row", "dummy"],
+)
+def test_unit_flipped_named(tmp_path, flipped, expected):
+    print(f"{flipped} drawn upside down")
+    assert findings_of(*draw_pair(tmp_path, flipped=[flipped])) == [f"{PAIR}: {expected}"]
+
+
+@pytest.mark.parametrize(
+    "flipped, orientation, side",
+    [(True, "R0", "below"), (True, "MX", None), (False, "MX", "above"), (False, "R180", "above")],
+    ids=["flipped_as_r0", "flipped_as_mx", "upright_as_mx", "upright_as_r180"],
+)
+def test_group_orientation_against_record(tmp_path, flipped, orientation, side):
+    names = [name for _row, name, _x in pair_slots()] if flipped else []
+
+    print(f"pair drawn {'upside down' if flipped else 'upright'}, recorded as {orientation}")
+    findings = findings_of(*draw_pair(tmp_path, flipped=names, orientation=orientation))
+    expected = [f"{PAIR}: group {PAIR} is drawn with the gate heads of its units {side} their diffusion, "
+                f"not in {orientation} as recorded"]
+    assert findings == (expected if side else [])
+
+
+def test_pfet_row_inside_p_ring(tmp_path):
+    print("pair of pfet_01v8 in its own n-well inside a p ring")
+    findings = findings_of(*draw_pair(tmp_path, ring="p", row_well=around(WELL_OF_DIFFUSION)))
+    assert findings == [
+        f"{PAIR}: row {row} holds pfet_01v8 units but lies inside guard ring p VSS, not inside an n ring"
+        for row in PAIR_ROWS
+    ]
+
+
+def test_nfet_row_inside_n_ring(tmp_path):
+    print("pair of nfet_01v8 inside an n ring and its n-well")
+    findings = findings_of(*draw_pair(tmp_path, kind="nfet_01v8", ring="n"))
+    kinds = [f"{PAIR}: row {row} holds nfet_01v8 units but lies inside guard ring n VDD, not inside a p ring"
+             for row in PAIR_ROWS]
+    wells = [f"{PAIR}: row {row} {role} {name} is nfet_01v8 diffusion inside an n-well"
+             for row, role, name in pair_entries()]
+    assert findings == kinds + wells
+
+
+@pytest.mark.parametrize("overlap, found", [(GRID, True), (-NWELL_SPACE, False)], ids=["one_step_in", "at_spacing"])
+def test_nfet_inside_well_named(tmp_path, overlap, found):
+    x0, _y0, x1, y1 = pair_diffusion("B1")
+
+    # Draw an n-well between the rows, over B1 alone
+    bottom = round(y1 - overlap, 4)
+    stray = (x0, bottom, x1, bottom + 0.5)
+
+    print(f"n-well from {bottom:g} um up, above nfet B1 whose diffusion ends at {y1:g} um")
+    findings = findings_of(*draw_pair(tmp_path, kind="nfet_01v8", ring="p", stray_well=stray))
+    assert findings == ([f"{PAIR}: row bottom device B1 is nfet_01v8 diffusion inside an n-well"] if found else [])

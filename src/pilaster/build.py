@@ -1,14 +1,40 @@
 """Build every cell"""
 
 import argparse
+from collections.abc import Mapping
 from pathlib import Path
 
 from pilaster import blocks, prims
 
-# Unit of each MOCD the build draws, by bit count
-MOCD_UNITS = {
-    6: prims.Unit("nfet_01v8", w=2, l=2),
-    7: prims.Unit("nfet_01v8", w=4, l=4),
+
+class Units(Mapping):
+    """Unit devices by bit count, each made when it is looked up.
+
+    Making a unit checks its sizes against the kit's rules, so the units
+    wait for their first use, and importing the package needs no kit.
+    """
+
+    def __init__(self, sizes):
+        self.sizes = sizes
+
+    def __getitem__(self, bits):
+        width, length = self.sizes[bits]
+        return prims.Unit("nfet_01v8", w=width, l=length)
+
+    def __iter__(self):
+        return iter(self.sizes)
+
+    def __len__(self):
+        return len(self.sizes)
+
+
+# Unit W and L of each MOCD the build draws, by bit count
+MOCD_UNITS = Units({6: (2, 2), 7: (4, 4)})
+
+# Signed-off primitive cells, each drawn from the user's arguments to pilaster prim
+PRIMITIVES = {
+    "mirror": "mirror --unit nfet_01v8:W=2,L=1 --ratio 1:1 --dummies --guard p",
+    "pair": "pair --unit pfet_01v8:W=4,L=1 --fingers 4 --rows 2 --dummies --guard n",
 }
 
 
@@ -18,8 +44,12 @@ def build(out):
     The sample-and-hold cell and the clock delay have no layout yet, so only
     their schematics are written.
     """
+    # Import the command line here, because it imports this module
+    from pilaster.cli import primitive
+
     out = Path(out)
     cells = [blocks.mocd(bits=bits, unit=unit, centroid=True) for bits, unit in MOCD_UNITS.items()]
+    cells += [primitive(arguments.split()) for arguments in PRIMITIVES.values()]
     for cell in cells:
         print(f"build {cell.name}", flush=True)
         cell.write_spice(out / "spice" / f"{cell.name}.spice")

@@ -16,6 +16,10 @@ from pilaster.spice.run import SimulationError
 BITS = range(2, 9)
 DEFAULT_UNIT = "nfet_01v8:W=2,L=2"
 NUMBER = re.compile(r"\d+\.?\d*|\.\d+")
+PRIMITIVES = ("mirror", "pair")
+
+# Options that belong to one primitive only
+OWN_OPTIONS = {"mirror": ("ratio",), "pair": ("fingers", "rows", "well")}
 
 
 class InputError(ValueError):
@@ -29,8 +33,33 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message}\n")
 
 
+class InputParser(Parser):
+    """An argument parser that raises InputError for a bad argument, for callers in Python."""
+
+    def error(self, message):
+        raise InputError(message)
+
+
+def check_kit():
+    """Raise KitError for a PDK_ROOT that is unset, names no kit or holds a kit the package cannot read."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise tech.KitError(f"PDK_ROOT is not set, set it to the folder that holds the {tech.KIT} kit")
+    if not Path(root).is_dir():
+        raise tech.KitError(f"PDK_ROOT {root} is not a folder")
+    if not (Path(root) / tech.KIT).is_dir():
+        raise tech.KitError(f"PDK_ROOT {root} holds no {tech.KIT} kit")
+
+    # Read the layers and rules every command needs
+    try:
+        tech.layers()
+        tech.rules()
+    except (tech.KitError, OSError) as error:
+        raise tech.KitError(f"PDK_ROOT {root} holds a {tech.KIT} kit that pilaster cannot read: {error}") from None
+
+
 def parse_unit(text):
-    """Return the unit device of a string DEVICE:W=w,L=l, sizes in um."""
+    """Return the unit device of a string DEVICE:W=w,L=l with an optional NF=n, sizes in um."""
     kind, colon, sizes = text.partition(":")
     if not colon:
         raise InputError(f"--unit {text} has no colon, write it as DEVICE:W=w,L=l")
@@ -43,10 +72,15 @@ def parse_unit(text):
         key, equals, value = item.partition("=")
         if not equals:
             raise InputError(f"--unit {text} has {item!r} where KEY=VALUE belongs")
-        if key not in ("W", "L"):
-            raise InputError(f"--unit {text} has the unknown key {key!r}, only W and L are allowed")
+        if key not in ("W", "L", "NF"):
+            raise InputError(f"--unit {text} has the unknown key {key!r}, only W, L and NF are allowed")
         if key in values:
             raise InputError(f"--unit {text} gives {key} twice")
+        if key == "NF":
+            if not value.isdigit() or int(value) < 1:
+                raise InputError(f"--unit {text} has NF {value!r}, which is not a whole number of at least 1")
+            values[key] = int(value)
+            continue
         if not NUMBER.fullmatch(value) or float(value) <= 0:
             raise InputError(f"--unit {text} has {key} {value!r}, which is not a positive number of um")
         values[key] = float(value)
@@ -56,14 +90,9 @@ def parse_unit(text):
 
     # Check the device and its sizes against the kit
     try:
-        unit = prims.Unit(kind, w=values["W"], l=values["L"])
+        return prims.Unit(kind, w=values["W"], l=values["L"], fingers=values.get("NF", 1))
     except ValueError as error:
         raise InputError(f"--unit {text} is not usable, {error}") from error
-
-    # Refuse a device the package cannot draw yet
-    if unit.kind != "nfet_01v8":
-        raise InputError(f"--unit {text} is not usable, {unit.kind} has no geometry yet")
-    return unit
 
 
 def output_folder(text):
@@ -79,22 +108,23 @@ def output_folder(text):
     return out
 
 
-def block(args):
-    """Draw one block, write its views and check its geometry."""
+def build_all(args):
+    """Build every layout and netlist."""
+    build.build(args.out)
+    return 0
 
-    # Validate every input before drawing
-    if args.bits not in BITS:
-        raise InputError(f"--bits {args.bits} is outside {BITS.start} to {BITS.stop - 1}")
-    unit = parse_unit(args.unit)
-    out = output_folder(args.out)
-    name = f"{args.block}{args.bits}"
+
+def view_paths(out, name):
+    """Return the paths of the three views of a cell, refusing one that is taken by a folder."""
     paths = {"gds": out / f"{name}.gds", "spice": out / f"{name}.spice", "placement": out / f"{name}.place.json"}
     for path in paths.values():
         if path.exists() and not path.is_file():
             raise InputError(f"{path} exists and is not a file")
+    return paths
 
-    # Draw the block
-    cell = blocks.mocd(bits=args.bits, unit=unit, centroid=args.centroid)
+
+def write_views(cell, out, paths):
+    """Write the views of a drawn cell, check its geometry and return the exit code."""
 
     # Write the views
     out.mkdir(parents=True, exist_ok=True)
@@ -105,7 +135,7 @@ def block(args):
     cell.write_placement(paths["placement"])
     print(f"wrote {paths['placement']}")
     left, bottom, right, top = cell.bounding_box()
-    print(f"{name} size {right - left:.3f} x {top - bottom:.3f} um")
+    print(f"{cell.name} size {right - left:.3f} x {top - bottom:.3f} um")
 
     # Check the drawn geometry
     findings = check(paths["gds"], paths["placement"])
@@ -113,6 +143,89 @@ def block(args):
         print(finding)
     print(f"geometry check findings = {len(findings)}")
     return 1 if findings else 0
+
+
+def block(args):
+    """Draw one block, write its views and check its geometry."""
+
+    # Validate every input before drawing
+    if args.bits not in BITS:
+        raise InputError(f"--bits {args.bits} is outside {BITS.start} to {BITS.stop - 1}")
+    unit = parse_unit(args.unit)
+    if unit.kind != "nfet_01v8":
+        raise InputError(f"--unit {args.unit} is not usable, the MOCD takes nfet_01v8 units only")
+    if unit.fingers != 1:
+        raise InputError(f"--unit {args.unit} is not usable, the MOCD takes units of one finger only")
+    out = output_folder(args.out)
+    paths = view_paths(out, f"{args.block}{args.bits}")
+
+    # Draw the block and write its views
+    cell = blocks.mocd(bits=args.bits, unit=unit, centroid=args.centroid)
+    return write_views(cell, out, paths)
+
+
+def add_primitive_arguments(parser):
+    """Add the arguments of pilaster prim to a parser and return it."""
+    parser.add_argument("primitive", choices=PRIMITIVES, help="primitive to draw")
+    parser.add_argument("--unit", required=True, help="unit device as DEVICE:W=w,L=l in um, with NF=n for fingers")
+    parser.add_argument("--ratio", help="mirror ratio M:N of reference to output units")
+    parser.add_argument("--fingers", type=whole_number, help="unit fingers of each pair device, even")
+    parser.add_argument("--rows", type=whole_number, help="pair rows, 1 or 2, by default 1")
+    parser.add_argument("--dummies", action="store_true", help="draw an end dummy at each row end")
+    parser.add_argument("--guard", choices=["p", "n"], help="guard ring, p for nfets and n for pfets, none without it")
+    parser.add_argument("--well", help="bulk net of a pfet pair, by default VDD")
+    parser.add_argument("--out", default=".", help="folder for the GDS, netlist and placement record")
+    return parser
+
+
+def make_primitive(args):
+    """Return the primitive of parsed prim arguments, refusing any bad one."""
+
+    # Check the options fit the primitive
+    for owner, options in OWN_OPTIONS.items():
+        for option in options:
+            if owner != args.primitive and getattr(args, option) is not None:
+                raise InputError(f"--{option} belongs to a {owner}, not to a {args.primitive}")
+    if args.primitive == "mirror" and args.ratio is None:
+        raise InputError("a mirror needs --ratio M:N")
+    if args.primitive == "pair" and args.fingers is None:
+        raise InputError("a pair needs --fingers K")
+
+    # Refuse a well for nfets
+    unit = parse_unit(args.unit)
+    if args.well is not None and not unit.in_well:
+        raise InputError(f"--well {args.well} needs a pfet unit, the bulk of {unit.kind} is VSS")
+
+    # Check the values against the primitive
+    try:
+        if args.primitive == "mirror":
+            return prims.Mirror(unit, args.ratio, dummies=args.dummies, guard=args.guard)
+        return prims.Pair(unit, args.fingers, rows=1 if args.rows is None else args.rows, dummies=args.dummies,
+                          guard=args.guard, well="VDD" if args.well is None else args.well)
+    except ValueError as error:
+        raise InputError(str(error)) from error
+
+
+def primitive(argv):
+    """Return the drawn cell of the arguments after pilaster prim, without writing a file.
+
+    A bad argument raises InputError. The cell takes the primitive's name.
+    """
+    args = add_primitive_arguments(InputParser(prog="pilaster prim")).parse_args(list(argv))
+    return make_primitive(args).cell(name=args.primitive)
+
+
+def prim(args):
+    """Draw one primitive, write its views and check its geometry."""
+
+    # Validate every input before drawing
+    out = output_folder(args.out)
+    paths = view_paths(out, args.primitive)
+    part = make_primitive(args)
+
+    # Draw the primitive and write its views
+    cell = part.cell(name=args.primitive)
+    return write_views(cell, out, paths)
 
 
 def positive_number(text):
@@ -201,6 +314,8 @@ def main(argv=None):
     draw.add_argument("--unit", default=DEFAULT_UNIT, help="unit device as DEVICE:W=w,L=l in um")
     draw.add_argument("--centroid", action="store_true", help="place the units in centroid order")
     draw.add_argument("--out", default=".", help="folder for the GDS, netlist and placement record")
+    shape = add_primitive_arguments(commands.add_parser("prim", help="draw one primitive, write its views "
+                                                                     "and check its geometry"))
     search = commands.add_parser("size", help="size a cell by Optuna over batches of ngspice runs")
     search.add_argument("cell", choices=sizing.CELLS, help="cell to size")
     search.add_argument("--fclk", type=positive_number, required=True, help="clock frequency in Hz")
@@ -216,13 +331,12 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
 
-    # Run the command
-    if args.command == "build":
-        build.build(args.out)
-        return 0
-    command = {"block": (draw, block), "size": (search, lambda parsed: size(parsed, argv))}
+    # Check the kit, then run the command
+    command = {"build": (make, build_all), "block": (draw, block), "prim": (shape, prim),
+               "size": (search, lambda parsed: size(parsed, argv))}
     subparser, function = command[args.command]
     try:
+        check_kit()
         return function(args)
     except (InputError, GeometryError, tech.KitError, sizing.SizingError, SimulationError) as error:
         print(f"{subparser.prog}: error: {error}", file=sys.stderr)

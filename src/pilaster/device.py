@@ -12,6 +12,12 @@ MODELS = {
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
 }
 
+# Source and drain implant of each device, with the rule that sets its enclosure of the diffusion
+IMPLANTS = {
+    "nfet_01v8": ("nsdm", "psd.5a"),
+    "pfet_01v8": ("psdm", "nsd.5a"),
+}
+
 GRID = 0.005
 
 
@@ -107,6 +113,29 @@ class Mos:
         return MODELS[self.kind]
 
     @property
+    def implant(self):
+        """Implant layer of the source and drain."""
+        return IMPLANTS[self.kind][0]
+
+    @property
+    def implant_enclosure(self):
+        """Implant beyond the diffusion on every side."""
+        return tech.rule(IMPLANTS[self.kind][1])
+
+    @property
+    def poly_contact_space(self):
+        """Space from the diffusion to the gate contacts, larger for p+ diffusion."""
+        r = tech.rules()
+        if self.kind == "pfet_01v8":
+            return max(r["licon.14"], r["licon.9 + psdm.5a"])
+        return r["licon.14"]
+
+    @property
+    def in_well(self):
+        """True for a device that needs an n-well around it."""
+        return self.kind == "pfet_01v8"
+
+    @property
     def finger_width(self):
         return self.w / self.fingers
 
@@ -187,9 +216,9 @@ class Mos:
 
         Return the li strips of the source and drain contact columns and the
         li pad of the gate contacts, which sit on a poly bar above the diffusion.
+        A pfet is drawn without its n-well, which the guard ring or the caller
+        draws around the whole group.
         """
-        if self.kind != "nfet_01v8":
-            raise NotImplementedError(f"{self.kind} has no geometry yet")
         r = tech.rules()
         w, l = self.finger_width, self.l
         cut = r["licon.1"]
@@ -199,15 +228,15 @@ class Mos:
 
         # Draw diffusion, implant and gates
         canvas.box("diff", left_edge, y, right_edge, y + w)
-        implant = r["psd.5a"]
-        canvas.box("nsdm", left_edge - implant, y - implant, right_edge + implant, y + w + implant)
+        implant = self.implant_enclosure
+        canvas.box(self.implant, left_edge - implant, y - implant, right_edge + implant, y + w + implant)
         for gate in gates:
             canvas.box("poly", gate, y - r["poly.8"], gate + l, y + w + self.gate_head)
 
         # Join the gates in a bar wide enough to hold a contact
         center = (gates[0] + gates[-1] + l) / 2
         half = max((gates[-1] + l - gates[0]) / 2, cut / 2 + r["licon.8"])
-        bar = (center - half, y + w + r["licon.14"] - r["licon.8a"], center + half, y + w + self.gate_head)
+        bar = (center - half, y + w + self.poly_contact_space - r["licon.8a"], center + half, y + w + self.gate_head)
         canvas.box("poly", *bar)
 
         # Contact every source and drain column
@@ -224,7 +253,7 @@ class Mos:
             strips.append(strip)
 
         # Contact the gate bar
-        bottom = y + w + r["licon.14"]
+        bottom = y + w + self.poly_contact_space
         columns = cuts(bar[0], bar[2] - bar[0], cut, r["licon.2"], margin=r["licon.8a"])
         for x0 in columns:
             canvas.box("licon", x0, bottom, x0 + cut, bottom + cut)
@@ -239,4 +268,4 @@ class Mos:
     def gate_head(self):
         """Poly above the diffusion that holds the gate contacts."""
         r = tech.rules()
-        return snap(r["licon.14"] + r["licon.1"] + r["licon.8a"])
+        return snap(self.poly_contact_space + r["licon.1"] + r["licon.8a"])

@@ -7,10 +7,15 @@ from pilaster.device import cuts
 
 
 def contact_column(canvas, terminal, met1_width):
-    """Put mcons along a vertical li strip and cover them with met1."""
+    """Put mcons along a vertical li strip and cover them with met1.
+
+    The mcons keep the met1 end enclosure inside the strip's ends, so that
+    the met1 stays within the li and clear of the gate contact's met1 above
+    a short diffusion.
+    """
     r = tech.rules()
     cut = r["mcon.1"]
-    rows = cuts(terminal.y0, terminal.y1 - terminal.y0, cut, r["mcon.2"])
+    rows = cuts(terminal.y0, terminal.y1 - terminal.y0, cut, r["mcon.2"], margin=r["met1.5"])
     left = terminal.center_x - cut / 2
     for y0 in rows:
         canvas.box("mcon", left, y0, left + cut, y0 + cut)
@@ -100,3 +105,40 @@ class Channel:
                 x0, x1 = min(x0, span[0]), max(x1, span[1])
             canvas.box("met2", x0, track.y0, x1, track.y1)
             track.x0, track.x1 = x0, x1
+
+
+def stub_width(unit, signal_width):
+    """Return the met1 stub width for a unit's contact columns and whether its pads must be narrow.
+
+    Short units put their contact columns closer than a stub and a via pad
+    allow at met1 spacing, so their stubs narrow and their pads take the
+    least enclosure across the stub.
+    """
+    r = tech.rules()
+    column_pitch = unit.l + unit.inner_length
+    space = r["m1.2"]
+    width = min(signal_width, column_pitch - space)
+    pad = r["via.1a"] + 2 * r["via.5a"]
+    return width, pad / 2 + width / 2 + space > column_pitch
+
+
+def spine(canvas, tracks, x):
+    """Join tracks of one net by a vertical met3 strap at x and return its right edge.
+
+    Each track runs on to the strap and meets it through a via2 with a met2
+    and a met3 pad.
+    """
+    r = tech.rules()
+    cut = r["via2.1a"]
+    enclosure = max(r["via2.5"], r["m3.4"])
+    pad = cut + 2 * enclosure
+    center = x + pad / 2
+    for track in tracks:
+        track.x1 = center + pad / 2 if track.x1 is None else max(track.x1, center + pad / 2)
+        y = track.center_y
+        canvas.box("met2", center - pad / 2, y - pad / 2, center + pad / 2, y + pad / 2)
+        canvas.box("via2", center - cut / 2, y - cut / 2, center + cut / 2, y + cut / 2)
+    low = min(track.center_y for track in tracks) - pad / 2
+    high = max(track.center_y for track in tracks) + pad / 2
+    canvas.box("met3", center - pad / 2, low, center + pad / 2, high)
+    return center + pad / 2

@@ -22,9 +22,18 @@ TOLERANCE = 0.0001
 LONGEST_BARE_STRETCH = 0.5
 
 GDS_HEADER = b"\x00\x06\x00\x02"
-LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm")
+LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm", "nwell")
 OPPOSITE = {"p": "n", "n": "p"}
 SIDES = ("bottom", "top", "left", "right")
+
+# Diffusion type of each device the package draws
+DIFFUSIONS = {"nfet_01v8": "n", "pfet_01v8": "p"}
+RING_NAMES = {"p": "a p ring", "n": "an n ring"}
+
+# Orientations that keep a row horizontal, with the side of the diffusion
+# that the gate head of a unit drawn in them sits on. The check refuses the
+# others because it reads every row as horizontal.
+ORIENTATIONS = {"R0": "above", "MY": "above", "R180": "below", "MX": "below"}
 
 
 class GeometryError(Exception):
@@ -47,11 +56,15 @@ class Row:
     """One recorded row, lengths in um."""
 
     name: str
+    kind: str
+    unit: tuple
     finger_width: float
     pitch: float
     y: float
     devices: list
     dummies: list
+    group: str = None
+    orientation: str = None
 
 
 @dataclass
@@ -62,6 +75,7 @@ class Ring:
     net: str
     outer: list
     inner: list
+    well: list = None
 
     @property
     def label(self):
@@ -69,12 +83,42 @@ class Ring:
 
 
 @dataclass
+class Well:
+    """One recorded n-well drawn without a ring, box in um."""
+
+    net: str
+    box: list
+
+    @property
+    def label(self):
+        return f"n-well {self.net}"
+
+
+@dataclass
+class Group:
+    """The rows of one matched group, which share one unit and orientation."""
+
+    name: str
+    rows: list
+
+    @property
+    def label(self):
+        return f"group {self.name}" if self.rows[0].group else f"row {self.rows[0].name}"
+
+    @property
+    def orientation(self):
+        return self.rows[0].orientation
+
+
+@dataclass
 class Record:
-    """The rows and guard rings recorded for one cell."""
+    """The rows, groups, guard rings and n-wells recorded for one cell."""
 
     cell: str
     rows: list
     rings: list
+    wells: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
 
 
 @dataclass
@@ -95,6 +139,8 @@ class Report:
             (sum(len(row.dummies) for row in rows), "dummy"),
             (len(self.record.rings), "guard ring"),
         ]
+        if self.record.wells:
+            counts.append((len(self.record.wells), "n-well"))
         words = [f"{count} {name if count == 1 else plural(name)}" for count, name in counts]
         return f"{self.record.cell}: checked {', '.join(words[:-1])} and {words[-1]}"
 
@@ -130,6 +176,13 @@ class RecordReader:
         value = self.value(mapping, key, where)
         if not isinstance(value, str) or not value:
             raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not a name")
+        return value
+
+    def choice(self, mapping, key, where, choices):
+        value = self.value(mapping, key, where)
+        if not isinstance(value, str) or value not in choices:
+            listed = ", ".join(choices[:-1]) + " or " + choices[-1]
+            raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not {listed}")
         return value
 
     def items(self, mapping, key, where):
@@ -174,17 +227,28 @@ def read_record(path):
     for index, item in enumerate(reader.items(data, "rows", "")):
         where = f"rows[{index}]."
         unit = reader.value(item, "unit", where)
+        kind = reader.choice(unit, "kind", f"{where}unit.", tuple(DIFFUSIONS))
+        width = reader.number(unit, "w", f"{where}unit.")
+        length = reader.number(unit, "l", f"{where}unit.")
         fingers = reader.number(unit, "fingers", f"{where}unit.")
         if fingers < 1 or fingers != round(fingers):
             raise GeometryError(f"placement record {path} gives {where}unit.fingers as {fingers:g}, not a count")
         row = Row(
             name=reader.text(item, "name", where),
-            finger_width=reader.number(unit, "w", f"{where}unit.") / fingers,
+            kind=kind,
+            unit=(kind, width, length, fingers),
+            finger_width=width / fingers,
             pitch=reader.number(item, "pitch", where),
             y=reader.number(item, "y", where),
             devices=reader.entries(item, "devices", where, "device"),
             dummies=reader.entries(item, "dummies", where, "dummy"),
         )
+
+        # Read the optional group and orientation
+        if "group" in item:
+            row.group = reader.text(item, "group", where)
+        if "orientation" in item:
+            row.orientation = reader.choice(item, "orientation", where, tuple(ORIENTATIONS))
         if not row.devices:
             raise GeometryError(f"placement record {path} lists no devices in {where}devices")
         if row.pitch <= 0 or row.finger_width <= 0:
@@ -198,9 +262,33 @@ def read_record(path):
         kind = reader.text(item, "kind", where)
         if kind not in OPPOSITE:
             raise GeometryError(f"placement record {path} gives {where}kind as {kind!r}, not p or n")
+        well = None
+        if "well" in item:
+            if kind != "n":
+                raise GeometryError(f"placement record {path} gives {where}well for a p ring, which has no n-well")
+            well = reader.box(item, "well", where)
         rings.append(Ring(kind, reader.text(item, "net", where),
-                          reader.box(item, "outer", where), reader.box(item, "inner", where)))
-    return Record(reader.text(data, "cell", ""), rows, rings)
+                          reader.box(item, "outer", where), reader.box(item, "inner", where), well))
+
+    # Read every n-well drawn without a ring
+    wells = []
+    for index, item in enumerate(reader.items(data, "wells", "") if "wells" in data else []):
+        where = f"wells[{index}]."
+        wells.append(Well(reader.text(item, "net", where), reader.box(item, "box", where)))
+
+    # Gather the rows of each group, taking a row without a group as a group of its own
+    groups = {}
+    for index, row in enumerate(rows):
+        key = ("group", row.group) if row.group else ("row", index)
+        groups.setdefault(key, Group(row.group or row.name, [])).rows.append(row)
+    for group in groups.values():
+        if len({row.unit for row in group.rows}) > 1:
+            raise GeometryError(f"placement record {path} gives the rows of group {group.name} different units")
+        orientations = sorted({row.orientation or "none" for row in group.rows})
+        if len(orientations) > 1:
+            raise GeometryError(f"placement record {path} gives the rows of group {group.name} different "
+                                f"orientations, {' and '.join(orientations)}")
+    return Record(reader.text(data, "cell", ""), rows, rings, wells, list(groups.values()))
 
 
 def read_cell(path, name):
@@ -250,6 +338,10 @@ class Drawing:
     def units(self, value):
         return round(value / self.dbu)
 
+    def area(self, box):
+        """Return a recorded box in um as a region."""
+        return db.Region(db.Box(*(self.units(value) for value in box)))
+
     def find(self, entry, row):
         """Attach the island whose gate edge lies within half a pitch of the entry's."""
         x = self.units(entry.x)
@@ -268,47 +360,118 @@ class Drawing:
         dx, dy = -entry.edge, -self.units(row.y)
         return island.moved(dx, dy), poly.moved(dx, dy)
 
-    def differences(self, entry, reference, row):
+    def differences(self, entry, row, reference, reference_row):
         """Return the drawings in which an entry differs from the reference."""
         names = []
-        for name, mine, theirs in zip(("diffusion", "poly"), self.shapes(entry, row), self.shapes(reference, row)):
+        pairs = zip(("diffusion", "poly"), self.shapes(entry, row), self.shapes(reference, reference_row))
+        for name, mine, theirs in pairs:
             if not (mine ^ theirs).is_empty():
                 names.append(name)
         return names
 
+    def turned(self, entry, reference):
+        """Return whether an entry matches the reference once flipped, rotated or mirrored."""
+        mine, theirs = self.framed(entry), self.framed(reference)
 
-def judge_row(drawing, row, report):
-    """Judge the devices and end dummies of one row."""
-    label = f"row {row.name}"
+        # Turn the entry about the centre of its diffusion
+        box = entry.island.bbox()
+        turns = [
+            db.Trans(db.Trans.M0, db.Vector(0, box.height())),
+            db.Trans(db.Trans.R180, db.Vector(box.width(), box.height())),
+            db.Trans(db.Trans.M90, db.Vector(box.width(), 0)),
+        ]
+        for turn in turns:
+            if all((region.transformed(turn) ^ other).is_empty() for region, other in zip(mine, theirs)):
+                return True
+        return False
+
+    def framed(self, entry):
+        """Return the island and the poly touching it, moved to the island's lower left corner."""
+        island = db.Region(entry.island)
+        poly = self.regions["poly"].interacting(island)
+        box = entry.island.bbox()
+        return island.moved(-box.left, -box.bottom), poly.moved(-box.left, -box.bottom)
+
+    def head(self, entry, row):
+        """Return the side of its diffusion that an entry's poly reaches further beyond, or None."""
+        island, poly = self.shapes(entry, row)
+        diffusion, gates = island.bbox(), poly.bbox()
+        above, below = gates.top - diffusion.top, diffusion.bottom - gates.bottom
+        if above == below:
+            return None
+        return "above" if above > below else "below"
+
+
+def judge_group(drawing, group, report):
+    """Judge the devices, end dummies and orientation of the rows of one matched group."""
 
     # Find every recorded device and dummy
-    for entry in row.devices + row.dummies:
-        drawing.find(entry, row)
-    for entry in row.devices:
-        if entry.island is None:
-            report.add(f"{label} device {entry.name} is missing from the GDS")
+    for row in group.rows:
+        for entry in row.devices + row.dummies:
+            drawing.find(entry, row)
+        for entry in row.devices:
+            if entry.island is None:
+                report.add(f"row {row.name} device {entry.name} is missing from the GDS")
 
-    # Take the shape most devices share as the unit, so that one odd device is named wherever it sits
-    ordered = sorted(row.devices, key=lambda entry: entry.x)
-    groups = []
-    for entry in ordered:
+    # Take the shape most devices of the group share as the unit, so that one odd device is named wherever it sits
+    placed = sorted(((row, entry) for row in group.rows for entry in row.devices),
+                    key=lambda pair: (pair[0].y, pair[1].x))
+    clusters = []
+    for row, entry in placed:
         if entry.island is None:
             continue
-        for group in groups:
-            if not drawing.differences(entry, group[0], row):
-                group.append(entry)
+        for cluster in clusters:
+            if not drawing.differences(entry, row, cluster[0][1], cluster[0][0]):
+                cluster.append((row, entry))
                 break
         else:
-            groups.append([entry])
-    reference = max(groups, key=len)[0] if groups else None
+            clusters.append([(row, entry)])
+    reference = max(clusters, key=len)[0] if clusters else None
 
     # Compare every device with the unit
-    for group in groups:
-        if group[0] is reference:
+    for cluster in clusters:
+        if cluster[0] is reference:
             continue
-        for entry in group:
-            names = " and ".join(drawing.differences(entry, reference, row))
-            report.add(f"{label} device {entry.name} differs from device {reference.name} in its {names}")
+        for row, entry in cluster:
+            report.add(compare(drawing, row, entry, reference))
+
+    # Judge the dummies at the ends of every row
+    for row in group.rows:
+        judge_ends(drawing, row, report)
+
+    # Compare every dummy with the unit
+    if reference is not None:
+        for row in group.rows:
+            for dummy in row.dummies:
+                if dummy.island is not None:
+                    finding = compare(drawing, row, dummy, reference)
+                    if finding:
+                        report.add(finding)
+
+    # Compare the drawn orientation of the unit with the record
+    if reference is not None and group.orientation:
+        side = drawing.head(reference[1], reference[0])
+        if side and side != ORIENTATIONS[group.orientation]:
+            report.add(f"{group.label} is drawn with the gate heads of its units {side} their diffusion, "
+                       f"not in {group.orientation} as recorded")
+
+
+def compare(drawing, row, entry, reference):
+    """Return how an entry differs from the group's unit, or None."""
+    reference_row, unit = reference
+    names = drawing.differences(entry, row, unit, reference_row)
+    if not names:
+        return None
+    other = f"device {unit.name}" if reference_row is row else f"device {unit.name} of row {reference_row.name}"
+    if drawing.turned(entry, unit):
+        return f"row {row.name} {entry.role} {entry.name} is drawn in another orientation than {other}"
+    return f"row {row.name} {entry.role} {entry.name} differs from {other} in its {' and '.join(names)}"
+
+
+def judge_ends(drawing, row, report):
+    """Judge the dummy at each end of one row and find the other recorded dummies."""
+    label = f"row {row.name}"
+    ordered = sorted(row.devices, key=lambda entry: entry.x)
 
     # Judge the dummy nearest the devices at each end
     ends = {
@@ -335,15 +498,6 @@ def judge_row(drawing, row, report):
     for dummy in row.dummies:
         if dummy.island is None and dummy not in judged:
             report.add(f"{label} dummy {dummy.name} is missing from the GDS")
-
-    # Compare every dummy with the unit
-    if reference is not None:
-        for dummy in row.dummies:
-            if dummy.island is not None:
-                names = drawing.differences(dummy, reference, row)
-                if names:
-                    report.add(f"{label} dummy {dummy.name} differs from device {reference.name} "
-                               f"in its {' and '.join(names)}")
 
 
 def holes(polygon):
@@ -419,11 +573,34 @@ def judge_ring(drawing, ring):
     if faults:
         findings.append(f"{ring.label} is not {ring.kind}+ tap, its tap lies {faults}")
 
+    # Check the n-well around the tap of an n ring
+    if ring.kind == "n":
+        fault = well_fault(drawing, tap, "diff/tap.10")
+        if fault:
+            findings.append(f"{ring.label} {fault}")
+
     # Require a closed polygon
     closed = [polygon for polygon in tap.each() if polygon.holes() > 0]
     if not closed:
         findings.append(f"{ring.label} is open")
     return findings, closed
+
+
+def well_fault(drawing, region, rule):
+    """Return how a region breaks lying in an n-well with a rule's enclosure, or None."""
+    well = drawing.regions["nwell"]
+    if (region & well).is_empty():
+        return "lies outside any n-well"
+    if not (region - well).is_empty():
+        return "lies partly outside the n-well"
+
+    # Measure only where the enclosure falls short of the rule
+    least = tech.rule(rule)
+    short = well.enclosing_check(region, drawing.units(least))
+    if short.is_empty():
+        return None
+    found = min(pair.distance() for pair in short.each()) * drawing.dbu
+    return f"has {round(found, 4):g} um of n-well enclosure, less than the kit's {least:g} um ({rule})"
 
 
 def judge(gds_path, placement_path):
@@ -433,9 +610,9 @@ def judge(gds_path, placement_path):
     drawing = Drawing(layout, cell)
     report = Report(record)
 
-    # Judge every row
-    for row in record.rows:
-        judge_row(drawing, row, report)
+    # Judge every matched group
+    for group in record.groups:
+        judge_group(drawing, group, report)
 
     # Judge every ring
     if not record.rings:
@@ -451,13 +628,16 @@ def judge(gds_path, placement_path):
             enclosing.append((ring, [holes(polygon) for polygon in closed]))
 
     # Leave enclosure unjudged when a ring is missing or open, because that ring's finding covers it
-    if record.rings and len(enclosing) == len(record.rings):
+    if (record.rings or record.wells) and len(enclosing) == len(record.rings):
         judge_enclosure(drawing, record, enclosing, report)
+
+    # Judge the n-well around every pfet and away from every nfet
+    judge_wells(drawing, record, report)
     return report
 
 
 def judge_enclosure(drawing, record, enclosing, report):
-    """Judge that a ring encloses every device and that its diffusion suits the ring."""
+    """Judge that a ring of the right type encloses every device and that its diffusion suits the ring."""
 
     # Find drawn devices that no row records and no ring encloses
     recorded = {id(entry.island) for row in record.rows for entry in row.devices + row.dummies
@@ -472,22 +652,55 @@ def judge_enclosure(drawing, record, enclosing, report):
 
     # Judge every recorded device
     for row in record.rows:
+        diffusion = DIFFUSIONS[row.kind]
+        needed = OPPOSITE[diffusion]
+        found = []
+        for entry in row.devices + row.dummies:
+            if entry.island is not None:
+                island = db.Region(entry.island)
+                rings = [ring for ring, insides in enclosing
+                         if any(not island.inside(inside).is_empty() for inside in insides)]
+                found.append((entry, island, rings))
+
+        # Name each ring of the wrong tap type around the row
+        wrong = []
+        for _entry, _island, rings in found:
+            wrong += [ring for ring in rings if ring.kind != needed and ring not in wrong]
+        for ring in wrong:
+            report.add(f"row {row.name} holds {row.kind} units but lies inside {ring.label}, "
+                       f"not inside {RING_NAMES[needed]}")
+
+        # Accept a pfet outside every ring that lies in an n-well the record lists without a ring
+        for entry, island, rings in found:
+            labels = [ring.label for ring in rings]
+            if not rings and diffusion == "p":
+                labels = [well.label for well in record.wells
+                          if not island.inside(drawing.area(well.box)).is_empty()]
+            if not labels:
+                report.add(f"row {row.name} {entry.role} {entry.name} lies inside no guard ring")
+
+            # Check the implant of the diffusion
+            for label in labels:
+                faults = implant_faults(island, f"{diffusion}sdm", f"{needed}sdm", drawing)
+                if faults:
+                    report.add(f"row {row.name} {entry.role} {entry.name} is not {diffusion}+ diffusion "
+                               f"inside {label}, its diffusion lies {faults}")
+
+
+def judge_wells(drawing, record, report):
+    """Judge that every pfet lies in an n-well with the kit's enclosure and every nfet outside one."""
+    for row in record.rows:
         for entry in row.devices + row.dummies:
             if entry.island is None:
                 continue
             island = db.Region(entry.island)
-            rings = [ring for ring, insides in enclosing
-                     if any(not island.inside(inside).is_empty() for inside in insides)]
-            if not rings:
-                report.add(f"row {row.name} {entry.role} {entry.name} lies inside no guard ring")
-
-            # Check the implant of the diffusion
-            for ring in rings:
-                kind = OPPOSITE[ring.kind]
-                faults = implant_faults(island, f"{kind}sdm", f"{ring.kind}sdm", drawing)
-                if faults:
-                    report.add(f"row {row.name} {entry.role} {entry.name} is not {kind}+ diffusion "
-                               f"inside {ring.label}, its diffusion lies {faults}")
+            label = f"row {row.name} {entry.role} {entry.name}"
+            if DIFFUSIONS[row.kind] == "p":
+                fault = well_fault(drawing, island, "diff/tap.8")
+                if fault:
+                    report.add(f"{label} {fault}")
+            elif not (island & drawing.regions["nwell"]).is_empty():
+                report.add(f"{label} is {row.kind} diffusion inside an n-well")
 
 
 def check(gds_path, placement_path):

@@ -7,21 +7,36 @@ from pilaster.device import Terminal, cuts
 from pilaster.route import contact_column
 
 
+# Tap implant of each ring kind, with the rule that sets its enclosure of the tap
+IMPLANTS = {"p": ("psdm", "psd.5a"), "n": ("nsdm", "nsd.5a")}
+
+
 @dataclass
 class GuardRing:
-    """A closed p+ tap ring with li on top, tied to one net."""
+    """A closed tap ring with li on top, tied to one net.
+
+    A p ring is p+ tap in the substrate around nfets. An n ring is n+ tap
+    around pfets, inside an n-well that covers the ring and everything in it.
+    """
 
     net: str = "VSS"
     kind: str = "p"
 
     def __post_init__(self):
-        if self.kind != "p":
-            raise NotImplementedError("only the p+ ring around nfets is drawn yet")
+        if self.kind not in IMPLANTS:
+            raise ValueError(f"a guard ring is p or n, not {self.kind}")
 
     @property
     def width(self):
         r = tech.rules()
         return r["licon.1"] + 2 * r["licon.7"]
+
+    def well(self, outer):
+        """Return the n-well box of an n ring, or None for a p ring."""
+        if self.kind != "n":
+            return None
+        enclosure = tech.rule("diff/tap.10")
+        return (outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
 
     def place(self, canvas, inner):
         """Draw the ring around the box inner and return its outer box."""
@@ -35,14 +50,20 @@ class GuardRing:
             (outer[0], y0, x0, y1),
             (x1, y0, outer[2], y1),
         ]
-        implant = r["psd.5a"]
+        layer, rule = IMPLANTS[self.kind]
+        implant = r[rule]
         for side in sides:
             canvas.box("tap", *side)
             canvas.box("li", *side)
-        canvas.box("psdm", outer[0] - implant, outer[1] - implant, outer[2] + implant, y0 + implant)
-        canvas.box("psdm", outer[0] - implant, y1 - implant, outer[2] + implant, outer[3] + implant)
-        canvas.box("psdm", outer[0] - implant, y0, x0 + implant, y1)
-        canvas.box("psdm", x1 - implant, y0, outer[2] + implant, y1)
+        canvas.box(layer, outer[0] - implant, outer[1] - implant, outer[2] + implant, y0 + implant)
+        canvas.box(layer, outer[0] - implant, y1 - implant, outer[2] + implant, outer[3] + implant)
+        canvas.box(layer, outer[0] - implant, y0, x0 + implant, y1)
+        canvas.box(layer, x1 - implant, y0, outer[2] + implant, y1)
+
+        # Cover an n ring and its inside with the n-well
+        well = self.well(outer)
+        if well:
+            canvas.box("nwell", *well)
 
         # Contact the tap all round
         cut = r["licon.1"]
@@ -69,5 +90,9 @@ class GuardRing:
         return straps
 
     def record(self, outer, inner):
-        return {"kind": self.kind, "net": self.net, "outer": [round(v, 4) for v in outer],
-                "inner": [round(v, 4) for v in inner]}
+        record = {"kind": self.kind, "net": self.net, "outer": [round(v, 4) for v in outer],
+                  "inner": [round(v, 4) for v in inner]}
+        well = self.well(outer)
+        if well:
+            record["well"] = [round(v, 4) for v in well]
+        return record

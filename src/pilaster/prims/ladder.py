@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass, field
 
-from pilaster import tech
 from pilaster.device import Mos
 
 
@@ -52,11 +51,11 @@ class LadderRow:
             drawn = self.unit.draw(canvas, gate_x, y)
             self.placed.append(Placed(name, gate_x, drawn.sources, drawn.drains, drawn.gate, "matched"))
 
-        # Merge the implant over every slot, because the gaps between units are narrower than nsdm spacing
-        enclosure = tech.rule("psd.5a")
+        # Merge the implant over every slot, because the gaps between units are narrower than implant spacing
+        enclosure = self.unit.implant_enclosure
         slots = self.slots(dummies)
         sd = self.unit.contact_length
-        canvas.box("nsdm", x + slots[0] - sd - enclosure, y - enclosure,
+        canvas.box(self.unit.implant, x + slots[0] - sd - enclosure, y - enclosure,
                    x + slots[-1] + self.unit.l + sd + enclosure, y + self.unit.w + enclosure)
         return self.placed
 
