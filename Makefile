@@ -48,6 +48,8 @@ check: $(VENV)/installed
 	@echo "== Run the sign-off"
 # Print the pending list after a failed run too, because it explains what is open
 	signoff run signoff/fir4.toml; status=$$?; \
+	echo "== Compare the sign-off's mirror sigma with the hand calculation"; \
+	python3 -m pytest -m after_signoff || status=1; \
 	echo "== Open items in signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -58,7 +58,7 @@ def test_generator_writes_every_deck(tmp_path):
     print(f"generator wrote {sorted(path.name for path in out.iterdir())}")
 
     assert sorted(path.name for path in out.iterdir()) == ["clocking.sp", "delay.sp", "ladder.sp", "ladder7.sp",
-                                                           "loop.sp"]
+                                                           "loop.sp", "mirror.sp"]
     for name, text in benches.decks().items():
         assert (out / name).read_text() == text
 

@@ -7,6 +7,8 @@ from pathlib import Path
 import jinja2
 
 from pilaster.blocks.sicell import bias_device, parameter_name, sizes
+from pilaster.build import PRIMITIVES
+from pilaster.prims.mirror import parse_ratio
 
 GENERATOR = "python3 -m pilaster.spice.benches"
 LADDERS = {"ladder.sp": 6, "ladder7.sp": 7}
@@ -18,6 +20,13 @@ LADDERS = {"ladder.sp": 6, "ladder7.sp": 7}
 # step down.
 CLOCKING_FRAMES = [(0, 0), (0, 0), (0, 0), (1, 0), (1, 0), (2, 0), (2, 0), (0, -1), (0, -1), (0, 1), (0, 1), (0, -1)]
 SHIFT_MV = 1
+
+# Ratio of the mirror cell the build draws, reference units to output units,
+# with the bench's reference current and the step of OUT above the diode's drain
+MIRROR_ARGUMENTS = PRIMITIVES["mirror"].split()
+MIRROR_RATIO = MIRROR_ARGUMENTS[MIRROR_ARGUMENTS.index("--ratio") + 1]
+MIRROR_REFERENCE_UA = 10
+MIRROR_STEP_V = 0.3
 
 
 def environment():
@@ -87,12 +96,21 @@ def delay_deck():
     return environment().get_template("delay.sp.j2").render(generator=GENERATOR)
 
 
+def mirror_deck(ratio=MIRROR_RATIO):
+    """Return the copy error and output conductance deck of the mirror of this ratio."""
+    reference, output = parse_ratio(ratio)
+    return environment().get_template("mirror.sp.j2").render(
+        generator=GENERATOR, ratio=ratio, reference_units=reference, output_units=output,
+        reference_ua=MIRROR_REFERENCE_UA, step_v=MIRROR_STEP_V)
+
+
 def decks():
     """Return the text of every deck, by file name."""
     texts = {name: ladder_deck(bits) for name, bits in LADDERS.items()}
     texts["loop.sp"] = loop_deck()
     texts["clocking.sp"] = clocking_deck()
     texts["delay.sp"] = delay_deck()
+    texts["mirror.sp"] = mirror_deck()
     return texts
 
 

@@ -1,0 +1,14 @@
+* Model library of the mirror hand calculation's cases
+
+* Typical corner (tt)
+.lib tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+
+.include continuous/parameters_fet_tt.spice
+.include continuous/models_global.spice
+.include continuous/models_fet.spice
+.endl tt
