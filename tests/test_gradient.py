@@ -1,5 +1,6 @@
 """Centroid order and gradient run tests"""
 
+import itertools
 import re
 
 import numpy as np
@@ -9,7 +10,7 @@ from pilaster import blocks, build
 from pilaster.blocks.mocd import centroid_order, ladder_units
 from pilaster.char import gradient
 from pilaster.char.linearity import inl
-from pilaster.char.network import gradient_inl, sum_currents
+from pilaster.char.network import gradient_inl, profile_shifts, sum_currents
 from pilaster.spice.run import SimulationError, run, schematic_deck
 
 # Conductance change a unit pitch of the resistor-network estimate
@@ -22,9 +23,16 @@ def slot_offsets(names):
     return {name: index - centre for index, name in enumerate(names)}
 
 
-def worst_network_inl(bits, names, slope=NETWORK_SLOPE):
+def worst_network_inl(bits, names, slope=NETWORK_SLOPE, profile="linear"):
     units = ladder_units(bits)
-    return float(np.abs(gradient_inl(units, bits, slot_offsets(names), slope)).max())
+    return float(np.abs(gradient_inl(units, bits, slot_offsets(names), slope, profile)).max())
+
+
+def larger_error(bits, names, slope):
+    """Return the larger of the linear and bowl INL of an order, each against ladder order's."""
+    ladder = [name for name, *_ in ladder_units(bits)]
+    return max(worst_network_inl(bits, names, slope, profile) / worst_network_inl(bits, ladder, slope, profile)
+               for profile in ("linear", "bowl"))
 
 
 def test_network_ladder_order_matches_estimate():
@@ -52,34 +60,99 @@ def test_centroid_order_is_symmetric(bits):
         assert offsets[f"R{bit}A"] == -offsets[f"R{bit}B"] != 0
 
 
+@pytest.mark.parametrize("profile", ["linear", "bowl"])
 @pytest.mark.parametrize("bits", [6, 7])
-def test_centroid_order_cuts_network_inl(bits):
-    ladder = worst_network_inl(bits, [name for name, *_ in ladder_units(bits)])
-    centroid = worst_network_inl(bits, centroid_order(bits))
-    print(f"{bits} bits: ladder order {ladder:.4f}, centroid {centroid:.4f}, ratio {ladder / centroid:.2f}")
+def test_centroid_order_cuts_network_inl(bits, profile):
+    ladder = worst_network_inl(bits, [name for name, *_ in ladder_units(bits)], profile=profile)
+    centroid = worst_network_inl(bits, centroid_order(bits), profile=profile)
+    print(f"{bits} bits, {profile}: ladder order {ladder:.4f}, centroid {centroid:.4f}, ratio {ladder / centroid:.2f}")
     assert ladder / centroid >= 3
+
+
+def test_centroid_order_shares_slots():
+    # Mix series pairs among the switch pairs, which the bowl needs
+    names = centroid_order(6)
+    offsets = slot_offsets(names)
+    switch = max(abs(offsets[f"S{bit}"]) for bit in range(6))
+    series = min(abs(offsets[f"R{bit}A"]) for bit in range(5))
+    print(f"6 bits: outermost switch pair {switch:g}, innermost series pair {series:g} slots from the centre")
+    assert series < switch
 
 
 @pytest.mark.parametrize("bits", [5, 6])
 def test_centroid_order_is_least_among_neighbours(bits):
     # Solve near first order with a tiny slope
     names = centroid_order(bits)
-    chosen = worst_network_inl(bits, names, slope=1e-6)
-    switches = [index for index, name in enumerate(names) if name[0] in "SD"]
+    chosen = larger_error(bits, names, slope=1e-6)
+    offsets = slot_offsets(names)
 
-    # Flip the sides of one pair or swap two pairs
+    # Flip the sides of one switch pair
     neighbours = []
     for bit in range(bits):
         neighbours.append([{f"S{bit}": f"D{bit}", f"D{bit}": f"S{bit}"}.get(name, name) for name in names])
-    for first in range(bits):
-        for second in range(first + 1, bits):
-            swap = {f"S{first}": f"S{second}", f"S{second}": f"S{first}",
-                    f"D{first}": f"D{second}", f"D{second}": f"D{first}"}
-            neighbours.append([swap.get(name, name) for name in names])
-    values = [worst_network_inl(bits, order, slope=1e-6) for order in neighbours]
-    print(f"{bits} bits: chosen {chosen * 1e6:.4f}, best neighbour {min(values) * 1e6:.4f} (x1e-6 LSB), "
-          f"{len(switches)} switch slots")
+
+    # Swap two branch pairs of any kind, each switch keeping its side
+    pairs = [(f"S{bit}", f"D{bit}") for bit in range(bits)] + [(f"R{bit}A", f"R{bit}B") for bit in range(bits - 1)]
+    pairs = [pair if offsets[pair[0]] > 0 else pair[::-1] for pair in pairs]
+    for (right, left), (other_right, other_left) in itertools.combinations(pairs, 2):
+        swap = {right: other_right, other_right: right, left: other_left, other_left: left}
+        neighbours.append([swap.get(name, name) for name in names])
+    values = [larger_error(bits, order, slope=1e-6) for order in neighbours]
+    print(f"{bits} bits: chosen {chosen:.4f}, best of {len(values)} neighbours {min(values):.4f} of ladder order")
     assert all(chosen <= value * (1 + 1e-6) for value in values)
+
+
+def test_profile_shifts_by_hand():
+    # Shift the ladder-order row of mocd6, 23 units at a pitch of 3.17 um
+    slope = gradient.SLOPE_MV_PER_UM * 1e-3
+    cell = blocks.mocd(bits=6, unit=build.MOCD_UNITS[6])
+    _text, linear = gradient.shifted_netlist(cell, slope)
+    text, bowl = gradient.shifted_netlist(cell, slope, "bowl")
+    print(f"bowl from {min(bowl.values()) * 1e3:.4f} to {max(bowl.values()) * 1e3:.4f} mV")
+
+    # End shift 0.25 mV/um times 11 pitches, 8.7175 mV at both ends
+    assert bowl["R2A"] == pytest.approx(0, abs=1e-12)
+    assert bowl["T"] == pytest.approx(8.7175e-3)
+    assert bowl["D5"] == pytest.approx(8.7175e-3)
+    assert linear["D5"] == pytest.approx(bowl["D5"])
+    assert linear["T"] == pytest.approx(-bowl["T"])
+
+    # Scale a unit 5 pitches out by (5 / 11) squared
+    assert bowl["D1"] == pytest.approx(8.7175e-3 * 25 / 121)
+
+    # Lower the gate of the end units, which raises their threshold
+    source = re.search(r"^VT_SHIFT \S+ \S+ (\S+)$", text, re.M)
+    assert float(source.group(1)) == pytest.approx(-8.7175e-3)
+
+
+@pytest.mark.parametrize("positions, far", [({"a": 0, "b": 1, "c": 5}, "c"), ({"a": 0, "b": 4, "c": 5}, "a")],
+                         ids=["far_right", "far_left"])
+def test_profile_shifts_take_the_farther_end(positions, far):
+    linear = profile_shifts(positions, 1.0)
+    bowl = profile_shifts(positions, 1.0, "bowl")
+    print(f"{positions}: linear {linear}, bowl {bowl}")
+
+    # Match the end shift at the end farther from the centre
+    assert abs(linear[far]) == pytest.approx(3)
+    assert bowl[far] == pytest.approx(3)
+    assert max(bowl.values()) == bowl[far]
+
+
+def test_profile_shifts_fail_on_bad_input():
+    print("unknown profile, one distinct position, no positions")
+    with pytest.raises(ValueError, match="cubic"):
+        profile_shifts({"a": 0, "b": 1}, 1.0, "cubic")
+    with pytest.raises(ValueError, match="two distinct"):
+        profile_shifts({"a": 2, "b": 2}, 1.0, "bowl")
+    with pytest.raises(ValueError, match="two distinct"):
+        profile_shifts({}, 1.0)
+
+
+def test_gradient_command_refuses_unknown_profile(capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        gradient.main(["--profile", "cubic"])
+    print(capsys.readouterr().err.strip().splitlines()[-1])
+    assert exit_info.value.code == 2
 
 
 def test_shifted_netlist_raises_threshold_to_the_right():
@@ -160,24 +233,25 @@ def unit_sensitivity(folder):
     return (base - shifted) / base / 1e-3
 
 
-def test_gradient_run_matches_network(tmp_path):
+@pytest.mark.parametrize("profile", ["linear", "bowl"])
+def test_gradient_run_matches_network(tmp_path, profile):
     # Measure the unit's sensitivity in a second simulation
     slope = gradient.SLOPE_MV_PER_UM * 1e-3
     sensitivity = unit_sensitivity(tmp_path / "unit")
     print(f"unit conductance falls {sensitivity * 0.1:.4f} % per mV of threshold")
 
     # Run the ladder bench on both orders
-    figures = gradient.study(6, slope, tmp_path / "study")
+    figures = gradient.study(6, slope, tmp_path / "study", profile=profile)
 
     # Solve the same gradient as a conductance network
     for order, centroid in (("ladder_order", False), ("centroid", True)):
         cell = blocks.mocd(bits=6, unit=build.MOCD_UNITS[6], centroid=centroid)
-        _text, shifts = gradient.shifted_netlist(cell, slope)
+        _text, shifts = gradient.shifted_netlist(cell, slope, profile)
         units = ladder_units(6)
         conductance = {name: 1.0 - sensitivity * shifts[name] for name, *_ in units}
         network = float(np.abs(inl(sum_currents(units, 6, conductance))).max())
         simulated = figures[order]["gradient"]
-        print(f"{order}: ngspice {simulated:.5f} LSB, network {network:.5f} LSB")
+        print(f"{profile}, {order}: ngspice {simulated:.5f} LSB, network {network:.5f} LSB")
         assert simulated == pytest.approx(network, rel=0.2)
 
     # Cut the gradient's INL three times

@@ -1,15 +1,16 @@
 """MOS-only current divider"""
 
+import functools
 import itertools
 
 import numpy as np
 
 from pilaster import tech
-from pilaster.char.network import sensitivity
+from pilaster.char.network import profile_shifts, sensitivity
 from pilaster.cell import Cell
 from pilaster.device import snap
 from pilaster.prims import EndDummies, GuardRing, LadderRow, Unit
-from pilaster.route import Channel, contact_column, contact_row
+from pilaster.route import Channel, contact_column, contact_row, stub_width
 
 CLEARANCE = 0.5
 TRACK_SPACE = 0.3
@@ -43,34 +44,40 @@ def ladder_units(bits):
     return units
 
 
-def centroid_offsets(bits, order, signs):
+def centroid_offsets(bits, pairs, signs):
     """Return each unit's slot offset from the row centre for one common-centroid order.
 
-    The termination sits at the centre. The switch pair of bit order[i] sits
-    at i + 1 slots either side, its SUM switch on the side of signs[i]. The
-    series pairs fill the outer slots, bit 0's nearest the centre.
+    The termination sits at the centre. The branch pairs stand in the order
+    of pairs from the centre outward, Sk for the switches of bit k and Rk for
+    the halves of series element k. The SUM switch of bit k sits on the side
+    of signs[k], and the A half of a series element on the right.
     """
     offsets = {"T": 0}
-    for distance, (bit, sign) in enumerate(zip(order, signs), start=1):
-        offsets[f"S{bit}"] = sign * distance
-        offsets[f"D{bit}"] = -sign * distance
-    for bit in range(bits - 1):
-        distance = bits + 1 + bit
-        offsets[f"R{bit}A"] = distance
-        offsets[f"R{bit}B"] = -distance
+    for distance, pair in enumerate(pairs, start=1):
+        bit = int(pair[1:])
+        if pair.startswith("S"):
+            offsets[f"S{bit}"] = signs[bit] * distance
+            offsets[f"D{bit}"] = -signs[bit] * distance
+        else:
+            offsets[f"R{bit}A"] = distance
+            offsets[f"R{bit}B"] = -distance
     return offsets
 
 
-def centroid_order(bits):
-    """Return the unit names of the centroid order, left to right.
+@functools.lru_cache
+def centroid_pairs(bits):
+    """Return the branch pairs of the centroid order from the centre outward, and the SUM switch sides.
 
-    Every branch pair of a ladder node (the two switches of a bit, the two
-    halves of a series element) is placed mirror-symmetric about the
-    termination unit at the row centre. A linear gradient then leaves the
-    mean conductance of every branch, and so the half split at every node,
-    unchanged to first order. What remains comes from the two switches of a
-    bit, which sit on opposite sides. The order of the switch pairs and the
-    side of each SUM switch are chosen to make that first-order INL least.
+    A linear profile along the row leaves the mean conductance of every
+    mirror-symmetric pair unchanged, and what remains comes from the two
+    switches of a bit, which sit on opposite sides. An even profile such as
+    a bowl shifts both units of a pair alike, so what it leaves depends on
+    how far out each pair sits. The search starts with each bit's switch
+    pair next to the series pair below its node, the MSB nearest the centre.
+    It swaps two pairs while that raises the lesser of two cuts of the worst
+    first-order INL against ladder order, the linear profile's and that of a
+    bowl with the same end shift. The side of each SUM switch is the one
+    that makes the linear profile's INL least.
     """
     units = ladder_units(bits)
     names = [name for name, *_ in units]
@@ -78,38 +85,71 @@ def centroid_order(bits):
     response = sensitivity(units, bits)
     signs = np.array(list(itertools.product((1, -1), repeat=bits))).T
 
-    def best_signs(order):
-        """Return the least worst first-order INL of an order and its sides."""
+    def first_order(offsets, profile):
+        """Return the worst first-order INL of a profile of slope 1 over slot offsets."""
+        shifts = profile_shifts(offsets, 1.0, profile)
+        return float(np.abs(response @ np.array([shifts[name] for name in names])).max())
+
+    # Take the INL of ladder order under both profiles
+    centre = (len(names) - 1) / 2
+    ladder = {name: position - centre for position, name in enumerate(names)}
+    ladder_linear, ladder_bowl = first_order(ladder, "linear"), first_order(ladder, "bowl")
+
+    def cost(pairs):
+        """Return the larger error of an order against ladder order, and the best sides.
+
+        Each profile's INL is weighed by the other's INL in ladder order
+        rather than divided by its own, which ranks orders alike and stays
+        finite for one bit, where ladder order has no INL.
+        """
         fixed = np.zeros(len(names))
-        for name, offset in centroid_offsets(bits, order, [0] * bits).items():
+        for name, offset in centroid_offsets(bits, pairs, [0] * bits).items():
             fixed[column[name]] = offset
-        pairs = np.zeros((len(names), bits))
-        for position, (bit, distance) in enumerate(zip(order, range(1, bits + 1))):
-            pairs[column[f"S{bit}"], position] = distance
-            pairs[column[f"D{bit}"], position] = -distance
-        errors = np.abs(response @ pairs @ signs + (response @ fixed)[:, None]).max(axis=0)
-        choice = int(np.argmin(errors))
-        return float(errors[choice]), tuple(int(sign) for sign in signs[:, choice])
+        switches = np.zeros((len(names), bits))
+        for distance, pair in enumerate(pairs, start=1):
+            if pair.startswith("S"):
+                bit = int(pair[1:])
+                switches[column[f"S{bit}"], bit] = distance
+                switches[column[f"D{bit}"], bit] = -distance
+        linear = np.abs(response @ switches @ signs + (response @ fixed)[:, None]).max(axis=0)
+        choice = int(np.argmin(linear))
+        bowl = first_order(centroid_offsets(bits, pairs, [1] * bits), "bowl")
+        value = max(linear[choice] * ladder_bowl, bowl * ladder_linear)
+        return value, tuple(int(sign) for sign in signs[:, choice])
 
-    # Start with the MSB pair nearest the centre
-    order = tuple(reversed(range(bits)))
-    worst, sides = best_signs(order)
+    # Start with each switch pair next to the series pair below its node
+    pairs = []
+    for bit in reversed(range(bits)):
+        pairs.append(f"S{bit}")
+        if bit > 0:
+            pairs.append(f"R{bit - 1}")
+    pairs = tuple(pairs)
+    worst, sides = cost(pairs)
 
-    # Swap pairs while the worst INL falls
+    # Swap pairs while the larger error falls
     improved = True
     while improved:
         improved = False
-        for first, second in itertools.combinations(range(bits), 2):
-            trial = list(order)
+        for first, second in itertools.combinations(range(len(pairs)), 2):
+            trial = list(pairs)
             trial[first], trial[second] = trial[second], trial[first]
-            trial_worst, trial_sides = best_signs(tuple(trial))
+            trial_worst, trial_sides = cost(tuple(trial))
             if trial_worst < worst * (1 - 1e-9):
-                order, worst, sides = tuple(trial), trial_worst, trial_sides
+                pairs, worst, sides = tuple(trial), trial_worst, trial_sides
                 improved = True
+    return pairs, sides
 
-    # Sort the units by offset
-    offsets = centroid_offsets(bits, order, sides)
-    return sorted(names, key=lambda name: offsets[name])
+
+def centroid_order(bits):
+    """Return the unit names of the centroid order, left to right.
+
+    Every branch pair of a ladder node (the two switches of a bit, the two
+    halves of a series element) is placed mirror-symmetric about the
+    termination unit at the row centre, in the order of centroid_pairs.
+    """
+    pairs, sides = centroid_pairs(bits)
+    offsets = centroid_offsets(bits, pairs, sides)
+    return sorted((name for name, *_ in ladder_units(bits)), key=lambda name: offsets[name])
 
 
 def mocd(bits=6, unit=None, centroid=False):
@@ -138,7 +178,7 @@ def mocd(bits=6, unit=None, centroid=False):
     # Close the guard ring around the row
     sd = unit.contact_length
     left = dummy_placed[0].x - sd
-    right = dummy_placed[-1].x + unit.l + sd
+    right = dummy_placed[-1].x + unit.width - sd
     inner = (left - CLEARANCE, -tech.rule("poly.8") - CLEARANCE,
              right + CLEARANCE, unit.w + unit.gate_head + CLEARANCE)
     ring = GuardRing("VSS")
@@ -160,11 +200,7 @@ def mocd(bits=6, unit=None, centroid=False):
 
     # Narrow the stubs of a short unit, whose contact columns sit closer than a stub and a pad allow
     strip = 2 * tech.rule("met1.4") + tech.rule("mcon.1")
-    column_pitch = unit.l + unit.inner_length
-    space = tech.rule("m1.2")
-    stub_width = min(SIGNAL_WIDTH, column_pitch - space)
-    pad = tech.rule("via.1a") + 2 * tech.rule("via.5a")
-    narrow = pad / 2 + stub_width / 2 + space > column_pitch
+    width, narrow = stub_width(unit, SIGNAL_WIDTH)
 
     # Connect every unit by one stub a terminal
     for device, (_name, left_net, gate_net, right_net) in zip(placed, row.devices):
@@ -172,7 +208,7 @@ def mocd(bits=6, unit=None, centroid=False):
         terminals += [(terminal, right_net) for terminal in device.drains]
         for terminal, net in terminals:
             metal = contact_column(canvas, terminal, strip)
-            below.stub(canvas, net, terminal.center_x, metal.top, stub_width, narrow)
+            below.stub(canvas, net, terminal.center_x, metal.top, width, narrow)
         metal = contact_row(canvas, device.gate)
         above.stub(canvas, gate_net, (device.gate.x0 + device.gate.x1) / 2, metal.bottom, SIGNAL_WIDTH)
 

@@ -4,6 +4,9 @@ import numpy as np
 
 from pilaster.char.linearity import inl
 
+# Shapes of a change along the row
+PROFILES = ("linear", "bowl")
+
 
 def conducts(gate, word):
     """Return whether a unit with this gate net is on for a word."""
@@ -51,9 +54,34 @@ def sum_currents(units, bits, conductance=None):
     return currents
 
 
-def gradient_inl(units, bits, positions, slope):
-    """Return the INL of every word when each conductance changes by slope times its position."""
-    conductance = {name: 1.0 + slope * positions[name] for name, *_ in units}
+def profile_shifts(positions, slope, profile="linear"):
+    """Return each name's shift under a linear or bowl profile along the row.
+
+    The linear shift is slope times the distance from the row centre, the
+    mean position. The bowl shift grows with the square of that distance and
+    equals the linear shift at the row end farthest from the centre, so both
+    profiles have the same end shift. The bowl keeps its mean, a shift
+    common to every unit, which changes every unit alike and so leaves the
+    ratios of the ladder unchanged to first order.
+    """
+    if profile not in PROFILES:
+        raise ValueError(f"profile {profile} is none of {', '.join(PROFILES)}")
+    if len(set(positions.values())) < 2:
+        raise ValueError("a profile needs at least two distinct positions")
+    centre = sum(positions.values()) / len(positions)
+    half_span = max(abs(x - centre) for x in positions.values())
+
+    # Shift in proportion to the distance, or to its square
+    if profile == "linear":
+        return {name: slope * (x - centre) for name, x in positions.items()}
+    end_shift = slope * half_span
+    return {name: end_shift * ((x - centre) / half_span) ** 2 for name, x in positions.items()}
+
+
+def gradient_inl(units, bits, positions, slope, profile="linear"):
+    """Return the INL of every word when each conductance changes by the profile's shift at its position."""
+    shifts = profile_shifts(positions, slope, profile)
+    conductance = {name: 1.0 + shifts[name] for name, *_ in units}
     return inl(sum_currents(units, bits, conductance))
 
 
