@@ -3,7 +3,7 @@ Design review
 
 The plan of the tap bank was reviewed before any design work began, and its changed plan was reviewed again after the first block. The tables below list each finding, the case that failed, the fix, and the test or run that covers it. Use them to see which check guards a fix before you change the part it belongs to.
 
-The MOCD is built. ``mocd6`` and the seven-bit ``mocd7`` have their ``ladder`` and ``ladder7`` benches with INL and DNL, their sign-off of DRC, LVS and extraction, the centroid order of the ladder row, the geometry check and the three planted faults ``dummy_missing``, ``guard_missing`` and ``ladder_unit_widened``. The sample-and-hold cell (``sicell``), the ``loop``, ``clocking``, ``fir``, ``edges`` and ``interface`` benches, the bank ``fir4``, the bias and VB block and the crossings study are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
+The MOCD is built. ``mocd6`` and the seven-bit ``mocd7`` have their ``ladder`` and ``ladder7`` benches with INL and DNL, their sign-off of DRC, LVS and extraction, the centroid order of the ladder row, the geometry check and the three planted faults ``dummy_missing``, ``guard_missing`` and ``ladder_unit_widened``. The sample-and-hold cell ``sicell`` and its clock delay ``clkdelay`` exist as schematics with their ``loop``, ``clocking`` and ``delay`` benches. The unit-array mirror and the common-centroid pair are built as primitives, and the user's ``mirror`` and ``pair`` cells pass the sign-off. The layouts of the cell and the clock delay, the ``fir``, ``edges`` and ``interface`` benches, the bank ``fir4``, the bias and VB block and the crossings study are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
 
 Findings of the first review
 ----------------------------
@@ -163,3 +163,49 @@ Review of the open rules
 ------------------------
 
 The rules that the two cases of the second review set waited for their own review in a file of open rules. That review is the review of the changed plan, and it has reported, with its findings at DR12 to DR16 in the table above. The changed plan settles every one of those rules, so the file is gone and the rules stand in ``sicell.rst``, the cell's user guide.
+
+Findings of the review of the plan for the layouts and the bank
+---------------------------------------------------------------
+
+One fresh reviewer read the requirements and the plan after the cell's schematic had landed, with the changes for the primitives, the cell's layout, the bias block, the supply budget and the sizing speed. It reported five findings. DR18 and DR22 did not hold when checked against the landed code and runs, and DR19 to DR21 changed the plan. The source is "Design review of the plan", section "Review of the plan for the layouts and the bank".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Finding
+     - Failing case or claim
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - DR18
+     - The claim was that the MIM capacitor is 12.6 % larger at cap high, so settling at ss would be about 0.44 % on the schematic and the phase margin at ff would lose 3.5 degrees.
+     - not a fault
+     - None. The sign-off runs the cell's rows at the locked corners, which take ss with high and ff with low resistance and capacitance, and the sizer swaps the kit's nominal resistor and capacitor files for the same levels. The landed figures already hold at those corners. The layout's extraction has 3.7 degrees of phase margin to spend.
+     - ``loop_margin/schematic`` and ``cell_settling/schematic`` in every sign-off run, at the locked corners. The cell's layout issue, the same rows after extraction.
+     - held on the schematic. The layout is not drawn yet
+   * - DR19
+     - With the plan's bound of 3 minutes for an extracted bank run, the ``fir`` bench at six points and a 30-sample draw of weights, offset and settling make 36 runs, 108 core-minutes or 54 minutes on two cores, before the cell's draws, the rival cell, the faults, DRC, LVS and extraction.
+     - high
+     - The bank's 30-sample draws run outside CI through ``pilaster fir --mc 30`` and at review. CI runs the bank's benches at the six corner points only.
+     - The bank's issue, which times one extracted ``fir`` run and states the CI total for two cores.
+     - not built yet
+   * - DR20
+     - The primitive table drew Jm and Jo with the unit-array mirror, whose reference is diode-connected. Jm as that reference ties D to VBP at about 1 V instead of about 0.33 V, and a separate diode in each cell would split the bias block's current over five diodes or add 128 uA.
+     - medium
+     - Jm and Jo are drawn as a common-centroid pair with both gates on VBP and no diode. The unit-array mirror serves the bias block and the user's mirror.
+     - ``prims.Pair``, whose gates and drains are free (``tests/test_prims.py``). The cell's layout issue, Jm and Jo drawn with it.
+     - primitive built. The cell's layout is not drawn yet
+   * - DR21
+     - VBP carries about 2.3 pF of gates, and a quarter-size diode gives it a recovery time constant of about 24 ns. About half of a 100 mV drain kick through the J sources' overlap is still on VBP at the read 15 ns later, about 30 nA a cell, and 1 fF from a phase line adds about 0.58 uA at SUM for words 3F,36,2E,27.
+     - medium
+     - A full-size VBP diode at J, VBP as a shielded route away from the phase lines, and ``vbp_step_mv`` on the ``fir`` bench. A half-size diode with a bypass capacitor chosen by that figure is the fallback if the supply row needs the current.
+     - The bank's issue, ``vbp_step`` row on the ``fir`` bench.
+     - not built yet
+   * - DR22
+     - The claim was that the sizer includes the corner's model files one by one instead of loading sky130.lib.spice once per corner, and so drops the pairing of resistors and capacitors with ss and ff.
+     - not a fault
+     - None. ``pilaster.tech.corner_models`` reads the corner's section of sky130.lib.spice and swaps its nominal resistor and capacitor files for the levels of the lock's corner, and the batch runner loads those lines once per corner process.
+     - ``tests/test_batch.py``, which checks the swapped files of ss at high levels and compares a batched trial at ss with the cell's own benches at 125 C.
+     - held

@@ -18,6 +18,8 @@ You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench,
 | VDD | 1.8 V supply, gates of the series and termination units |
 | VSS | ground, substrate and guard ring |
 
+The unit-array mirror and the common-centroid pair are primitives of their own. The mirror copies a reference current in a ratio of unit counts, with the units in a common-centroid order, and the pair gives two devices of equal fingers in one or two rows with free gates and drains. Both draw nfet_01v8 or pfet_01v8 units, with dummies at the row ends and a p+ ring to VSS for nfets or an n-well with an n+ ring for pfets. The build signs off a 1:1 nfet mirror `mirror` with its own bench and a two-row pfet pair `pair`. `doc/prims.rst` is their user guide.
+
 The second block is `sicell`, the switched-current sample-and-hold cell that stores each tap's input sample on the gate of a memory pair, with its clock delay cell `clkdelay`. Both exist as schematics, and their benches `loop`, `clocking` and `delay` run in the sign-off. `doc/sicell.rst` is their user guide.
 
 ## The Python interface
@@ -38,6 +40,12 @@ The command line does the same, writes the placement record too, and checks the 
 pilaster block mocd --bits 6 --unit nfet_01v8:W=1,L=2 --out mocd6
 ```
 
+You draw a primitive the same way, from Python with `prims.Mirror` and `prims.Pair` or from the command line.
+
+```sh
+pilaster prim mirror --unit nfet_01v8:W=2,L=1 --ratio 1:1 --dummies --guard p --out mirror
+```
+
 You size the sample-and-hold cell with one command. It searches the sizes in `src/pilaster/sizes/sicell.search.toml` with Optuna over batches of ngspice runs at the specification's corners, and writes the best to `src/pilaster/sizes/sicell.toml`, the file that `blocks.sicell()` reads. `doc/size.rst` is its user guide.
 
 ```sh
@@ -51,7 +59,7 @@ Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A 
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment `.venv` with pilaster and its Python packages, then builds every layout and netlist into `build/` |
-| `make check` | runs the unit tests, the build and the sign-off, then prints `signoff/pending` |
+| `make check` | runs the unit tests, the build and the sign-off, compares the mirror's sigma from the sign-off with its hand calculation, then prints `signoff/pending` |
 
 `make` writes the layouts to `build/gds/` with a placement record beside each one, the netlists to `build/spice/` and the benches generated from their template to `build/benches/`. `make geometry` checks the dummies, units and guard ring of every built layout against its placement record. `make check` fails when a test, the build or the sign-off fails. CI runs it through `.ci/run`, which first installs what a fresh machine lacks.
 
@@ -63,9 +71,9 @@ Your machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A 
 
 | Folder | Contents |
 |---|---|
-| `src/pilaster` | the package with its technology data, device geometry, primitives, blocks and characterisation |
+| `src/pilaster` | the package with its technology data, device geometry, primitives, blocks, characterisation and views |
 | `benches` | the ngspice testbench decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `benchmarks` | scripts that time the package's runs, outside the tests |
 | `tests` | the unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
-| `doc` | the user guide and the design review |
+| `doc` | the user guides, their layout pictures and the design review |
