@@ -64,41 +64,86 @@ Layout
 
 The units stand in one row at one pitch inside a closed p+ tap ring, which is strapped to met1 on its left and right sides, where VSS is labelled. Each unit has its own diffusion with a contact column at each end and its gate contacts on a poly bar above the diffusion. Met1 stubs run from every contact column down, and from every gate up, across the ring to horizontal met2 tracks.
 
-The tracks below carry IN, SUM and DUM, each 4 um wide, and the ladder nodes, each 1 um wide. The tracks above carry VDD and the word. IN, SUM and DUM are labelled at the centre of the row, and the other ports at its left edge. Connect IN, SUM and DUM at their labels. The wide tracks keep the resistance between a unit and its port nearly the same for every unit, and this matters because a few ohms against units of about 4 kOhm already cost 0.1 % of a branch. With 1 um current tracks, 0.32 um node tracks and every label at the left edge, the nominal INL of ``mocd7`` after extraction at ff, -40 C was 0.30 LSB in ladder order and 0.40 LSB in centroid order, against 0.036 LSB now (``signoff sim signoff/fir4.toml ladder7 --corner ff --at temp=-40 --samples 0`` on builds of each wiring).
+The tracks below carry IN, SUM and DUM, each 4 um wide, and the ladder nodes, each 1 um wide. The tracks above carry VDD and the word. IN, SUM and DUM are labelled at the centre of the row, and the other ports at its left edge. Connect IN, SUM and DUM at their labels. The wide tracks keep the resistance between a unit and its port nearly the same for every unit, and this matters because a few ohms against units of about 4 kOhm already cost 0.1 % of a branch. With 1 um current tracks, 0.32 um node tracks and every label at the left edge, the nominal INL of ``mocd7`` after extraction at ff, -40 C was 0.30 LSB in ladder order and 0.40 LSB in centroid order, against 0.024 LSB now (``signoff sim signoff/fir4.toml ladder7 --corner ff --at temp=-40 --samples 0`` on builds of each wiring).
 
 Centroid order
 --------------
 
-The build places the units in centroid order. The termination unit sits at the centre of the row. The two switches of every bit and the two halves of every series element sit at the same distance on either side of it, so a linear gradient along the row leaves the mean conductance of every branch, and with it the half split at every ladder node, unchanged to first order. What remains comes from the two switches of a bit, which sit on opposite sides. ``blocks.mocd`` chooses the order of the switch pairs and the side of each SUM switch that make the first-order INL least, solving the ladder as a conductance network. The switch pairs take the slots next to the centre, the MSB pair nearest, and the series pairs the outer slots.
+The build places the units in centroid order. The termination unit sits at the centre of the row. The two switches of every bit and the two halves of every series element sit at the same distance on either side of it.
+
+This mirror cancels a linear gradient along the row to first order. It leaves the mean conductance of every branch, and with it the half split at every ladder node, unchanged. What remains comes from the two switches of a bit, which sit on opposite sides. The mirror cancels any odd profile in the same way.
+
+The mirror does not cancel an even profile, such as a bowl that rises with the square of the distance from the centre. A bowl shifts both units of a pair alike, so a branch whose pair sits farther out than the other branches of its node changes the split at that node. With the switch pairs in the slots next to the centre and the series pairs in the outer slots, as earlier builds placed them, a bowl gave 0.1027 LSB for ``mocd6`` and 0.3980 LSB for ``mocd7``, no better than ladder order.
+
+``blocks.mocd`` therefore lets the switch pairs and the series pairs share the slots. It starts with each bit's switch pair next to the series pair below its node, the MSB nearest the centre. It then swaps two pairs at a time while that raises the lesser of two cuts against ladder order, the cut of a linear gradient's INL and that of a bowl with the same end shift, solving the ladder as a conductance network to first order. It puts each SUM switch on the side that makes the linear gradient's INL least. This reduces the bowl's INL about 4 to 5 times and does not cancel it. ``mocd6`` reads R0B R1B D0 S1 D2 R2B R4B S3 R3B D4 S5 T D5 S4 R3A D3 R4A R2A S2 D1 S0 R1A R0A from left to right.
 
 Without ``centroid=True`` the units stand in ladder order, from the termination at the left to the MSB switches at the right.
 
-The gradient run shifts each unit's threshold in proportion to its x in the placement record, 0.25 mV per um in both orders, about 0.1 % of unit conductance per pitch of ``mocd6``, and runs the ladder bench on the schematic at tt, 27 C.
+The gradient run shifts each unit's threshold by a profile of its x in the placement record and runs the ladder bench on the schematic at tt, 27 C. The linear profile rises 0.25 mV per um from the row centre, about 0.1 % of unit conductance per pitch of ``mocd6``. The bowl has the same shift at the row ends, 8.72 mV for ``mocd6`` and 16.80 mV for ``mocd7``, and keeps its mean. You choose the profile with ``--profile``, and the bowl's figures carry ``bowl`` in their names.
 
 .. code-block:: sh
 
    python3 -m pilaster.char.gradient
+   python3 -m pilaster.char.gradient --profile bowl
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Profile
      - INL from the gradient, ladder order (LSB)
      - INL from the gradient, centroid order (LSB)
      - Ratio
-     - INL without the gradient (LSB)
    * - ``mocd6``
+     - linear
      - 0.0651
-     - 0.0103
-     - 6.31
+     - 0.0141
+     - 4.62
+   * - ``mocd6``
+     - bowl
+     - 0.0984
      - 0.0235
+     - 4.20
    * - ``mocd7``
+     - linear
      - 0.2163
-     - 0.0326
-     - 6.63
-     - 0.0324
+     - 0.0407
+     - 5.31
+   * - ``mocd7``
+     - bowl
+     - 0.3376
+     - 0.0695
+     - 4.86
 
-The gradient's INL is taken word by word against the same order's run without the gradient, because the schematic has an INL of its own that no order changes. The run also prints the total INL under the gradient, 0.0886 against 0.0310 LSB for ``mocd6`` and 0.2487 against 0.0631 LSB for ``mocd7``. The ``mocd6`` total is cut 2.86 times, less than the gradient's own share, because the 0.0235 LSB of the schematic stays in both orders. A conductance network solved with numpy, with the unit's sensitivity to its threshold from a second ngspice run, gives the gradient's INL of ``mocd6`` within 4 % in both orders (``tests/test_gradient.py``).
+The centroid order of earlier builds cut the linear gradient's INL 6.31 times for ``mocd6`` and 6.63 times for ``mocd7``. Sharing the slots gives up part of that cut for the bowl's.
+
+The gradient's INL is taken word by word against the same order's run without the gradient, because the schematic has an INL of its own that no order changes, 0.0235 LSB for ``mocd6`` and 0.0324 LSB for ``mocd7``. The run also prints the total INL under the gradient in both orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Profile
+     - Total INL, ladder order (LSB)
+     - Total INL, centroid order (LSB)
+   * - ``mocd6``
+     - linear
+     - 0.0886
+     - 0.0318
+   * - ``mocd6``
+     - bowl
+     - 0.1220
+     - 0.0130
+   * - ``mocd7``
+     - linear
+     - 0.2487
+     - 0.0694
+   * - ``mocd7``
+     - bowl
+     - 0.3701
+     - 0.0560
+
+The linear total of ``mocd6`` is cut less than the gradient's own share, because the schematic's INL stays in both orders. Under the bowl the centroid order's total is below the schematic's own INL, because the two partly cancel word by word. A conductance network solved with numpy, with the unit's sensitivity to its threshold from a second ngspice run, gives the gradient's INL of ``mocd6`` within 4 % in both orders and under both profiles (``tests/test_gradient.py``).
 
 Building a cell
 ---------------
@@ -139,7 +184,7 @@ Or you build it from the command line, which also runs the geometry check on wha
      - folder for the views, made if it does not exist
      - the current folder
 
-It writes DIR/mocdN.gds, DIR/mocdN.spice and the placement record DIR/mocdN.place.json, prints each path and the cell's size, and ends with the geometry check's findings. It exits 0 when the check finds nothing and 1 when it finds something, leaving the files for you to look at. A bad input writes nothing and exits 2 with one line on stderr. That covers a word length outside 2 to 8, an unknown device, a device the package has no geometry for yet (pfet_01v8), a size off the grid or below the kit's minimum, a malformed unit string and an ``--out`` that is a file.
+It writes DIR/mocdN.gds, DIR/mocdN.spice and the placement record DIR/mocdN.place.json, prints each path and the cell's size, and ends with the geometry check's findings. It exits 0 when the check finds nothing and 1 when it finds something, leaving the files for you to look at. A bad input writes nothing and exits 2 with one line on stderr. That covers a word length outside 2 to 8, an unknown device, a size off the grid or below the kit's minimum, a malformed unit string and an ``--out`` that is a file. It also covers a pfet_01v8 unit and a unit with ``NF`` above 1, because the MOCD takes nfet_01v8 units of one finger only, and the line then ends in ``the MOCD takes nfet_01v8 units only`` or ``the MOCD takes units of one finger only``.
 
 ``make`` builds ``mocd6`` and ``mocd7`` in centroid order into build/spice/, build/gds/ and the placement records beside the layouts.
 
@@ -164,6 +209,8 @@ The placement record lists each matched row with its unit, pitch, orientation an
    * - Guard ring
      - the block has a closed ring of the tap type in its record (p+ tap under psdm around nfets) that encloses every device, with contacts on every side and no stretch longer than 0.5 um of a side without one
 
+The check also judges the pfets, n-wells, n rings, two-row groups and orientation of the primitives, and doc/prims.rst gives those rules.
+
 It prints one line for each finding and exits 1 if there is any. Otherwise it prints what it checked and ``findings = 0``. A missing, empty or garbled GDS or record, or a record naming a cell that the GDS does not hold, exits 2 with one line on stderr. ``make geometry`` runs it on every built block.
 
 Testbench
@@ -174,7 +221,7 @@ The ``ladder`` bench (benches/ladder.sp) and the ``ladder7`` bench (benches/ladd
 Results
 -------
 
-The figures come from ``signoff run signoff/fir4.toml`` (signoff 1.6c) on the tree of commit 8a35706, on the netlists that Magic extracted with RC parasitics. Each worst figure is the worst of 30 mismatch samples with fixed seeds. The nominal figures are the runs without mismatch, from ``signoff sim signoff/fir4.toml ladder ladder7 --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same tree. The limit of every row is 0.5 LSB, and the ``mocd7`` rows are stretch rows.
+The figures come from the working tree after the change of the centroid order and of the contact columns, on the netlists that Magic extracted with RC parasitics (signoff 1.6c). Each worst figure is the worst of 30 mismatch samples with fixed seeds, from ``signoff sim signoff/fir4.toml ladder ladder7 --corner tt,ss,ff --at temp=-40,125 --samples 30``. The nominal figures are the runs without mismatch, from the same command with ``--samples 0``. The limit of every row is 0.5 LSB, and the ``mocd7`` rows are stretch rows.
 
 .. list-table:: mocd6
    :header-rows: 1
@@ -187,40 +234,40 @@ The figures come from ``signoff run signoff/fir4.toml`` (signoff 1.6c) on the tr
      - DNL, nominal (LSB)
    * - tt
      - -40
-     - 0.143
-     - 0.179
-     - 0.010
-     - 0.009
-   * - tt
-     - 125
-     - 0.137
-     - 0.156
-     - 0.023
-     - 0.042
-   * - ss
-     - -40
-     - 0.149
-     - 0.184
+     - 0.127
+     - 0.161
      - 0.011
      - 0.013
+   * - tt
+     - 125
+     - 0.123
+     - 0.142
+     - 0.024
+     - 0.043
+   * - ss
+     - -40
+     - 0.132
+     - 0.167
+     - 0.013
+     - 0.017
    * - ss
      - 125
-     - 0.141
-     - 0.160
-     - 0.024
-     - 0.045
+     - 0.127
+     - 0.146
+     - 0.025
+     - 0.046
    * - ff
      - -40
-     - 0.137
-     - 0.173
-     - 0.009
-     - 0.007
+     - 0.122
+     - 0.158
+     - 0.010
+     - 0.008
    * - ff
      - 125
-     - 0.133
-     - 0.152
+     - 0.119
+     - 0.139
      - 0.022
-     - 0.039
+     - 0.040
 
 .. list-table:: mocd7
    :header-rows: 1
@@ -233,46 +280,46 @@ The figures come from ``signoff run signoff/fir4.toml`` (signoff 1.6c) on the tr
      - DNL, nominal (LSB)
    * - tt
      - -40
-     - 0.119
-     - 0.173
-     - 0.032
-     - 0.040
+     - 0.147
+     - 0.204
+     - 0.022
+     - 0.016
    * - tt
      - 125
-     - 0.117
-     - 0.152
-     - 0.018
-     - 0.021
+     - 0.118
+     - 0.160
+     - 0.025
+     - 0.032
    * - ss
      - -40
-     - 0.119
-     - 0.170
-     - 0.029
-     - 0.034
+     - 0.148
+     - 0.204
+     - 0.020
+     - 0.011
    * - ss
      - 125
      - 0.121
-     - 0.158
-     - 0.019
-     - 0.023
+     - 0.165
+     - 0.026
+     - 0.035
    * - ff
      - -40
-     - 0.119
-     - 0.176
-     - 0.036
-     - 0.046
+     - 0.148
+     - 0.205
+     - 0.024
+     - 0.021
    * - ff
      - 125
-     - 0.113
-     - 0.147
-     - 0.016
-     - 0.017
+     - 0.114
+     - 0.155
+     - 0.025
+     - 0.030
 
-The same run gives a cell area of 2571 um2 for ``mocd6`` and 5509 um2 for ``mocd7``.
+``signoff run signoff/fir4.toml --only lvs`` on the same build gives a cell area of 2571 um2 for ``mocd6`` and 5509 um2 for ``mocd7``.
 
-On the schematic the nominal INL is 0.022 to 0.031 LSB for ``mocd6`` and 0.031 to 0.036 LSB for ``mocd7`` over the same corners (``signoff sim`` as above with ``--schematic``). The ladder splits slightly less than half at IN with the kit's models, and the extracted wiring happens to offset part of that.
+On the schematic the nominal INL is 0.022 to 0.031 LSB for ``mocd6`` and 0.031 to 0.036 LSB for ``mocd7`` over the same corners (the nominal command with ``--schematic``). The ladder splits slightly less than half at IN with the kit's models, and the extracted wiring happens to offset part of that.
 
-The ladder order on the same wiring gave a worst of 30 of 0.191 LSB INL and 0.239 LSB DNL for ``mocd6``, and 0.149 LSB INL and 0.168 LSB DNL for ``mocd7`` (``signoff sim signoff/fir4.toml ladder ladder7`` on a build in ladder order). Mismatch dominates these figures in both orders, and each order draws its samples onto different units.
+The ladder order on the same wiring gave a worst of 30 of 0.191 LSB INL and 0.239 LSB DNL for ``mocd6``, and 0.149 LSB INL and 0.168 LSB DNL for ``mocd7`` (the worst of 30 command on a build in ladder order). Mismatch dominates these figures in both orders, and each order draws its samples onto different units.
 
 Planted faults
 --------------
@@ -286,11 +333,11 @@ Planted faults
      - Patch
      - Caught by
    * - ``dummy_missing``
-     - the left end dummy drawn into a cell that nothing places
+     - the left end dummy of every row, the ladder's among them, drawn into a cell that nothing places
      - ``make geometry``, which prints ``row ladder has no dummy at its left end``
    * - ``guard_missing``
      - the guard ring drawn into a cell that nothing places
      - ``make geometry``, which prints ``guard ring p VSS is missing``
    * - ``ladder_unit_widened``
      - the MSB switch to SUM drawn and netlisted 20 % wider
-     - the ``mocd_dnl_nominal`` row, with a DNL of 3.07 to 3.49 LSB at the MSB carry, where a ladder of linear conductances with that switch 20 % stronger gives 2015 x 0.2 / (2 (63 + 32 x 0.2)) = 2.90 LSB
+     - the ``mocd_dnl_nominal`` row, with a DNL of 3.08 to 3.51 LSB at the MSB carry (``signoff sim signoff/fir4.toml ladder --corner tt,ss,ff --at temp=-40,125 --samples 0`` on a copy with the patch applied), where a ladder of linear conductances with that switch 20 % stronger gives 2015 x 0.2 / (2 (63 + 32 x 0.2)) = 2.90 LSB
