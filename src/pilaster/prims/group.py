@@ -92,10 +92,10 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
     tied = EndDummies(unit, bulk)
     dummy_rows = [tied.place(canvas, ladder, 0.0, ladder.y) if dummies else [] for ladder in ladders]
     names = row_names(name, len(rows))
-    for row_name, placed in zip(names, dummy_rows):
-        for dummy in placed:
-            if len(rows) > 1:
-                dummy.name = dummy.name.replace("DUMMY_", f"DUMMY_{row_name.rsplit('_', 1)[1].upper()}_")
+    if len(rows) > 1:
+        for side, placed in zip(("BOTTOM", "TOP"), dummy_rows):
+            for dummy in placed:
+                dummy.name = dummy.name.replace("DUMMY_", f"DUMMY_{side}_")
 
     # Close the ring around every row
     sd = unit.contact_length
