@@ -222,6 +222,108 @@ The stretch row ``mirror_copy_mc`` prints the sigma of the signed copy error ove
 
 The printed sigma is 1.01 times the hand calculation. ``make check`` compares the two after the sign-off (``python3 -m pytest -m after_signoff``) and fails when the ratio leaves 0.625 to 1.405, the range that a correct 30-sample sigma leaves only in its two tails of three standard deviations, which still catches a factor of 2 either way. A 1:1 mirror of these units therefore matches to about 3.5 % sigma. For a better copy you use larger units, since the sigma falls as one over the root of the gate area, or a larger overdrive, which lowers gm/Id.
 
+MIM capacitor
+-------------
+
+``prims.Capacitor(w, l)`` draws the kit's sky130_fd_pr__cap_mim_m3_1 in the package's own geometry. Capm of width W along x and length L along y lies on a met3 bottom plate, and a via3 array at the least pitch joins it to a met4 top plate of the same size. You give W and L in um, at least 1 um (capm.1) and on the 0.005 um grid. Magic extracts the device with the drawn W and L, and the sample-and-hold cell's Miller capacitor is one of W 14 and L 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - TOP
+     - met4
+     - the top plate, capm and met4, which the netlist line names first
+   * - BOTTOM
+     - met3
+     - the bottom plate, labelled on its strip below capm
+
+The bottom plate encloses capm by 0.14 um (capm.3) on the left, right and top, and reaches 0.425 um below it. That strip takes one row of via2 cuts from met2, at the kit's spacing of via2 from capm (capm.8). ``place(canvas, x, y)`` puts the lower-left corner of capm at x, y and returns the boxes of the top plate, the bottom plate, capm and the strip as ``landing``. You land via2 inside ``landing`` only, since a cut anywhere else under the plate breaks capm.8, and you join the top plate on met4.
+
+.. code-block:: sh
+
+   pilaster prim mim --w 14 --l 14 --out mim
+
+The command writes DIR/mim.gds, DIR/mim.spice and DIR/mim.place.json, whose ``capacitors`` entry gives the model, W, L and capm box. The geometry check judges matched rows and rings, so the command does not run it on a capacitor and exits 0, and you run DRC on the cell. A W or L below 1 um, off the grid or not a number, a missing ``--w`` or ``--l``, and an option of a mirror or pair write nothing and exit 2.
+
+Magic's extraction adds the overlap of met4 on met3 over capm as wiring between TOP and BOTTOM, which for W 14 L 14 is 17.3 fF beside the model's 400 fF.
+
+Shielded route
+--------------
+
+``prims.ShieldedRoute(net, shield="VSS", metal="met4", width=None, space=None)`` runs a signal track between two shield tracks on one metal, over a plate on the metal below, for a node such as the hold node G that must not pick up charge from the wires around it. The shield tracks and the plate belong to the shield net. The route runs on met2 over met1, met3 over met2 or met4 over met3. By default the signal is as wide as the pad of a via from the metal below, so that a via stack can leave it anywhere, and the space to each shield track is the metal's least spacing. The shield tracks take the same width, so that you can tie them to the plate anywhere along them, and the plate reaches one least width of its own metal beyond them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Metal over plate
+     - Signal and shield width (um)
+     - Space (um)
+     - Total width (um)
+     - Hole at an opening (um)
+   * - met2 over met1
+     - 0.32
+     - 0.14
+     - 1.52
+     - 0.6
+   * - met3 over met2
+     - 0.37
+     - 0.3
+     - 1.99
+     - 0.65
+   * - met4 over met3
+     - 0.33
+     - 0.3
+     - 2.19
+     - 0.98
+
+``place(canvas, points, openings=())`` draws the route along a path of points (x, y) in um, its two ends and every bend, each segment horizontal or vertical. The signal and both shield tracks run on past each end of the path by half a via pad, so that you can drop a via stack at either end, and the shield tracks meet at every bend. Each opening is a point of the path where a via stack goes down from the signal. The plate has a square hole there that holds a pad of the plate's metal for the via above and the via below, at that metal's spacing all round, and an opening at an end of the path opens the plate's end. ``place`` returns the boxes of the signal, of the left and right shield tracks, seen from the first point along the path, and of the plate. ``record(placed)`` returns the entry that you add to the cell's ``placement["shields"]`` for the geometry check.
+
+``cell(name="shield", points=..., openings=())`` draws the route alone in a cell of its own, ties each shield track to the plate by one via where the plate is whole, and labels both ports on the route's metal at the first segment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - the net, such as G
+     - signal
+     - the signal track
+   * - the shield net, VSS by default
+     - supply
+     - both shield tracks and the plate
+
+The route refuses a path of fewer than two points, a diagonal segment, a point where the path runs straight on or turns back, and a point off the 0.005 um grid. It refuses a path whose segments come within the metal's spacing of each other with their shield tracks, and a segment too short for the shield track on the inner side of its bend. It refuses a metal other than met2, met3 or met4, a width or space below the metal's rule, an opening off the path, an opening that leaves plate narrower than its rule, and an opening on a signal narrower than the via pad.
+
+The command line draws a route of SIG between VSS tracks along a path that turns left and right in turn, in equal segments, and runs the geometry check on it.
+
+.. code-block:: sh
+
+   pilaster prim shield --length 40 --metal met3 --bends 2 --out shield
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - ``--length L``
+     - length of the path in um
+     - required
+   * - ``--metal met2|met3|met4``
+     - metal of the signal and shield tracks
+     - met4
+   * - ``--bends K``
+     - bends of the path
+     - 0
+
+The geometry check reads every entry of ``shields`` in the record. Along the whole path it names any gap in the signal and in each shield track, judged over the metal's least width next to the recorded space, any metal in the space between them, and any gap in the plate under the signal and both shield tracks apart from the hole of each recorded opening. A gap is any part of such a strip that its metal does not cover, however short or narrow, so a cut of one grid step is found. Each finding names the route by its net, the part and the corners of the gap in um, such as ``shield of G has a gap in its left shield track on met4 from (5, 0.465) to (5.005, 0.765) um``. A record with an unknown metal, a plate that is not the metal below, a diagonal or broken path, an opening off the path or a missing key stops the check with exit 2. A cell that records routes and no rows needs no guard ring.
+
+signoff's LVS refuses a cell of the route alone, because its schematic holds no device, so you sign the route off in the cell that uses it.
+
 Special cases
 -------------
 

@@ -1,6 +1,7 @@
 """Geometry check tests"""
 
 import json
+import math
 import subprocess
 import sys
 import time
@@ -11,6 +12,7 @@ import pytest
 
 from pilaster import blocks, prims, tech
 from pilaster.checks.geometry import GeometryError, check, main
+from pilaster.device import Canvas
 
 CASES = Path(__file__).parent / "cases" / "geometry"
 GRID = 0.005
@@ -1009,3 +1011,175 @@ def test_nfet_inside_well_named(tmp_path, overlap, found):
     print(f"n-well from {bottom:g} um up, above nfet B1 whose diffusion ends at {y1:g} um")
     findings = findings_of(*draw_pair(tmp_path, kind="nfet_01v8", ring="p", stray_well=stray))
     assert findings == ([f"{PAIR}: row bottom device B1 is nfet_01v8 diffusion inside an n-well"] if found else [])
+
+
+# A shielded route of G on met4 over a met3 plate, with two bends and an
+# opening at each end, drawn by the package and then cut with klayout.db.
+# Along its first segment the signal spans -0.165 to 0.165 um, each shield
+# track is judged over 0.465 to 0.765 um on its side and the plate under
+# both, over -0.765 to 0.765 um.
+ROUTE = "route"
+ROUTE_PATH = [(0.0, 0.0), (10.0, 0.0), (10.0, 8.0), (20.0, 8.0)]
+ROUTE_OPENINGS = [(0.0, 0.0), (20.0, 8.0)]
+SHIELD = f"{ROUTE}: shield of G"
+
+
+def draw_route(folder, cuts=(), additions=(), openings=None):
+    """Write the route with each (layer, box) cut out and added, and return its GDS and record."""
+    cell = prims.ShieldedRoute("G").cell(ROUTE, ROUTE_PATH, ROUTE_OPENINGS)
+    dbu = cell.layout.dbu
+    for name, box in cuts:
+        layer = cell.layout.find_layer(*tech.layer(name))
+        kept = db.Region(cell.top.shapes(layer)) - db.Region(db.DBox(*box).to_itype(dbu))
+        cell.top.shapes(layer).clear()
+        cell.top.shapes(layer).insert(kept)
+    for name, box in additions:
+        cell.top.shapes(cell.layout.find_layer(*tech.layer(name))).insert(db.DBox(*box))
+
+    # Record other openings than were drawn
+    if openings is not None:
+        cell.placement["shields"][0]["openings"] = openings
+    gds = cell.write_gds(folder / f"{ROUTE}.gds")
+    placement = cell.write_placement(folder / f"{ROUTE}.place.json")
+    return gds, placement
+
+
+def test_route_passes(tmp_path, capsys):
+    gds, placement = draw_route(tmp_path)
+    print("route drawn whole")
+    assert findings_of(gds, placement) == []
+
+    # Print what was checked
+    capsys.readouterr()
+    assert main([str(gds), str(placement)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [f"{ROUTE}: checked 1 shielded route", "findings = 0"]
+
+
+@pytest.mark.parametrize("gap", [GRID, 1.0], ids=["one_grid_step", "one_um"])
+@pytest.mark.parametrize(
+    "part, layer, low, high, found",
+    [
+        ("left shield track", "met4", 0.4, 0.9, (0.465, 0.765)),
+        ("right shield track", "met4", -0.9, -0.4, (-0.765, -0.465)),
+        ("plate", "met3", -1.2, 1.2, (-0.765, 0.765)),
+        ("signal", "met4", -0.2, 0.2, (-0.165, 0.165)),
+    ],
+    ids=["left", "right", "plate", "signal"],
+)
+def test_route_gap_named(tmp_path, gap, part, layer, low, high, found):
+    # Cut across the part in the middle of the first segment
+    x1 = round(5.0 + gap, 4)
+    print(f"{part} cut by {gap:g} um at x = 5 um")
+    findings = findings_of(*draw_route(tmp_path, cuts=[(layer, (5.0, low, x1, high))]))
+    assert findings == [
+        f"{SHIELD} has a gap in its {part} on {layer} from (5, {found[0]:g}) to ({x1:g}, {found[1]:g}) um"
+    ]
+
+
+def test_route_notch_is_a_gap(tmp_path):
+    # Cut half way into the left shield track from the space
+    print("left shield track notched by 0.1 um from its inner edge")
+    findings = findings_of(*draw_route(tmp_path, cuts=[("met4", (5.0, 0.4, 5.2, 0.565))]))
+    assert findings == [f"{SHIELD} has a gap in its left shield track on met4 from (5, 0.465) to (5.2, 0.565) um"]
+
+
+def test_route_gap_at_a_bend(tmp_path):
+    # Cut a slit up through the outer corner of the first bend, which the right shield track turns round
+    print("right shield track slit at the outer corner of the first bend")
+    findings = findings_of(*draw_route(tmp_path, cuts=[("met4", (10.6, -0.9, 10.605, -0.4))]))
+    assert findings == [
+        f"{SHIELD} has a gap in its right shield track on met4 from (10.6, -0.765) to (10.605, -0.4) um"
+    ]
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 7.0), (7.0, 3.0)])
+def test_route_gaps_named_in_order(tmp_path, first, second):
+    cuts = [("met4", (x, 0.4, x + GRID, 0.9)) for x in (first, second)]
+    print(f"left shield track cut at x = {first:g} um and then at {second:g} um")
+    assert findings_of(*draw_route(tmp_path, cuts=cuts)) == [
+        f"{SHIELD} has a gap in its left shield track on met4 from ({x:g}, 0.465) to ({x + GRID:g}, 0.765) um"
+        for x in (3.0, 7.0)
+    ]
+
+
+def test_route_metal_in_space_named(tmp_path):
+    print("met4 drawn between the signal and the left shield track")
+    findings = findings_of(*draw_route(tmp_path, additions=[("met4", (5.0, 0.2, 5.3, 0.4))]))
+    assert findings == [f"{SHIELD} has met4 in its left space from (5, 0.2) to (5.3, 0.4) um"]
+
+
+def test_route_shield_one_step_nearer(tmp_path):
+    # Move the left shield track of the first segment one grid step towards the signal
+    additions = [("met4", (1.0, 0.465 - GRID, 9.0, 0.465))]
+    print("left shield track widened one grid step into the space")
+    assert findings_of(*draw_route(tmp_path, additions=additions)) == [
+        f"{SHIELD} has met4 in its left space from (1, 0.46) to (9, 0.465) um"
+    ]
+
+
+def test_route_unrecorded_holes_named(tmp_path):
+    print("route recorded without its openings")
+    assert findings_of(*draw_route(tmp_path, openings=[])) == [
+        f"{SHIELD} has a gap in its plate on met3 from (-0.165, -0.545) to (0.545, 0.545) um",
+        f"{SHIELD} has a gap in its plate on met3 from (19.455, 7.455) to (20.165, 8.545) um",
+    ]
+
+
+def test_route_beside_group(mocd6, tmp_path, capsys):
+    # Draw the route above the block's ring and record it with the block
+    layout, cell = read_layout(mocd6[0])
+    record = read_json(mocd6[1])
+    top = record["guard_rings"][0]["outer"][3]
+    y = math.ceil(top + 5.0)
+    route = prims.ShieldedRoute("G")
+    placed = route.place(Canvas(layout, cell), [(0.0, y), (30.0, y)])
+    record["shields"] = [route.record(placed)]
+    gds, placement = write_case(tmp_path, layout, record)
+    print(f"route drawn at y = {y} um above {CELL}")
+    capsys.readouterr()
+    assert main([str(gds), str(placement)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[0] == f"{CELL}: checked 1 row, 23 devices, 2 dummies, 1 guard ring and 1 shielded route"
+
+    # Cut the plate and find the gap
+    plate = layer_of(layout, "met3")
+    kept = db.Region(cell.shapes(plate)) - db.Region(db.DBox(12.0, y - 2.0, 13.0, y + 2.0).to_itype(layout.dbu))
+    cell.shapes(plate).clear()
+    cell.shapes(plate).insert(kept)
+    print("plate cut at x = 12 um")
+    assert findings_of(*write_case(tmp_path, layout, record)) == [
+        f"{CELL}: shield of G has a gap in its plate on met3 from (12, {y - 0.765:g}) to (13, {y + 0.765:g}) um"
+    ]
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("shield_diagonal.json",
+         r"gives shields\[0\] as no route, the segment from \(10, 0\) to \(12, 8\) is diagonal"),
+        ("shield_metal.json", r"gives shields\[0\]\.metal as 'met5', not met2, met3 or met4"),
+        ("shield_no_space.json", r"lacks shields\[0\]\.space"),
+        ("shield_no_openings.json", r"lacks shields\[0\]\.openings"),
+        ("shield_plate.json", r"gives shields\[0\]\.plate as 'met2', not met3, the metal below met4"),
+        ("shield_joined.json", r"gives shields\[0\]\.segments\[1\] starting at \(10, 0\.5\), not where"),
+        ("shield_opening.json", r"gives shields\[0\] as no route, the opening \(5, 1\) is not on the path"),
+        ("shield_segment.json", r"gives shields\[0\]\.segments\[0\] as \[0\.0, 0\.0, 10\.0\], not 4 numbers"),
+        ("shield_no_segments.json", r"lists no segments in shields\[0\]\.segments"),
+        ("shield_width.json", r"gives shields\[0\]\.width as 'wide', not a number"),
+        ("shield_object.json", r"gives shields as \{'net': 'G'\}, not a list"),
+    ],
+)
+def test_bad_shield_record_fails(tmp_path, name, reason, capsys):
+    gds, _placement = draw_route(tmp_path)
+    print(f"{name} should fail with {reason!r}")
+    with pytest.raises(GeometryError, match=reason):
+        check(gds, CASES / name)
+    capsys.readouterr()
+    assert main([str(gds), str(CASES / name)]) == 2
+    output = capsys.readouterr()
+    print(output.err, end="")
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1

@@ -11,15 +11,20 @@ from pathlib import Path
 from pilaster import blocks, build, prims, sizing, tech
 from pilaster.blocks.sicell import sizes as sicell_sizes
 from pilaster.checks.geometry import GeometryError, check
+from pilaster.prims import shield
 from pilaster.spice.run import SimulationError
 
 BITS = range(2, 9)
 DEFAULT_UNIT = "nfet_01v8:W=2,L=2"
 NUMBER = re.compile(r"\d+\.?\d*|\.\d+")
-PRIMITIVES = ("mirror", "pair")
+PRIMITIVES = ("mirror", "pair", "mim", "shield")
 
 # Options that belong to one primitive only
-OWN_OPTIONS = {"mirror": ("ratio",), "pair": ("fingers", "rows", "well")}
+OWN_OPTIONS = {"mirror": ("ratio",), "pair": ("fingers", "rows", "well"), "mim": ("w", "l"),
+               "shield": ("length", "metal", "bends")}
+
+# Options of the matched groups that a capacitor does not take
+GROUP_OPTIONS = ("unit", "dummies", "guard")
 
 
 class InputError(ValueError):
@@ -123,8 +128,8 @@ def view_paths(out, name):
     return paths
 
 
-def write_views(cell, out, paths):
-    """Write the views of a drawn cell, check its geometry and return the exit code."""
+def write_views(cell, out, paths, judged=True):
+    """Write the views of a drawn cell, check its geometry unless judged is false and return the exit code."""
 
     # Write the views
     out.mkdir(parents=True, exist_ok=True)
@@ -136,6 +141,11 @@ def write_views(cell, out, paths):
     print(f"wrote {paths['placement']}")
     left, bottom, right, top = cell.bounding_box()
     print(f"{cell.name} size {right - left:.3f} x {top - bottom:.3f} um")
+
+    # Leave a cell without matched rows to DRC, because the geometry check judges rows and rings only
+    if not judged:
+        print(f"geometry check not run, {cell.name} has no matched rows or rings, run DRC on it")
+        return 0
 
     # Check the drawn geometry
     findings = check(paths["gds"], paths["placement"])
@@ -167,15 +177,34 @@ def block(args):
 def add_primitive_arguments(parser):
     """Add the arguments of pilaster prim to a parser and return it."""
     parser.add_argument("primitive", choices=PRIMITIVES, help="primitive to draw")
-    parser.add_argument("--unit", required=True, help="unit device as DEVICE:W=w,L=l in um, with NF=n for fingers")
+    parser.add_argument("--unit", help="unit device as DEVICE:W=w,L=l in um, with NF=n for fingers")
     parser.add_argument("--ratio", help="mirror ratio M:N of reference to output units")
     parser.add_argument("--fingers", type=whole_number, help="unit fingers of each pair device, even")
     parser.add_argument("--rows", type=whole_number, help="pair rows, 1 or 2, by default 1")
     parser.add_argument("--dummies", action="store_true", help="draw an end dummy at each row end")
     parser.add_argument("--guard", choices=["p", "n"], help="guard ring, p for nfets and n for pfets, none without it")
     parser.add_argument("--well", help="bulk net of a pfet pair, by default VDD")
+    parser.add_argument("--w", type=positive_number, help="capm width of a capacitor in um")
+    parser.add_argument("--l", type=positive_number, help="capm length of a capacitor in um")
+    parser.add_argument("--length", type=positive_number, help="length of a shielded route in um")
+    parser.add_argument("--metal", choices=shield.ROUTE_METALS, help="metal of a shielded route, by default met4")
+    parser.add_argument("--bends", type=whole_number, help="bends of a shielded route, by default 0")
     parser.add_argument("--out", default=".", help="folder for the GDS, netlist and placement record")
     return parser
+
+
+class ShieldRun:
+    """A shielded route along a fixed path, drawn as a primitive cell."""
+
+    def __init__(self, route, points):
+        self.route = route
+        self.points = points
+
+    def cell(self, name):
+        try:
+            return self.route.cell(name, self.points)
+        except ValueError as error:
+            raise InputError(str(error)) from error
 
 
 def make_primitive(args):
@@ -190,6 +219,35 @@ def make_primitive(args):
         raise InputError("a mirror needs --ratio M:N")
     if args.primitive == "pair" and args.fingers is None:
         raise InputError("a pair needs --fingers K")
+
+    # Draw a capacitor from its size alone
+    if args.primitive == "mim":
+        for option in GROUP_OPTIONS:
+            if getattr(args, option) not in (None, False):
+                raise InputError(f"--{option} belongs to a mirror or pair, not to a mim")
+        if args.w is None or args.l is None:
+            raise InputError("a mim needs --w W and --l L")
+        try:
+            return prims.Capacitor(args.w, args.l)
+        except ValueError as error:
+            raise InputError(str(error)) from error
+
+    # Draw a shielded route along a staircase of its length
+    if args.primitive == "shield":
+        for option in GROUP_OPTIONS:
+            if getattr(args, option) not in (None, False):
+                raise InputError(f"--{option} belongs to a mirror or pair, not to a shield")
+        if args.length is None:
+            raise InputError("a shield needs --length L")
+        try:
+            route = prims.ShieldedRoute("SIG", metal=args.metal or "met4")
+            return ShieldRun(route, shield.staircase(args.length, 0 if args.bends is None else args.bends))
+        except ValueError as error:
+            raise InputError(str(error)) from error
+
+    # Refuse a group without a unit in the parser's own words
+    if args.unit is None:
+        raise InputError("the following arguments are required: --unit")
 
     # Refuse a well for nfets
     unit = parse_unit(args.unit)
@@ -225,7 +283,7 @@ def prim(args):
 
     # Draw the primitive and write its views
     cell = part.cell(name=args.primitive)
-    return write_views(cell, out, paths)
+    return write_views(cell, out, paths, judged=args.primitive != "mim")
 
 
 def positive_number(text):

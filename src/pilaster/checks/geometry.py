@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from pilaster import tech
+from pilaster.prims import shield as shields
 
 # Largest error of a dummy's pitch, in um, far below the grid and above the rounding of the record
 TOLERANCE = 0.0001
@@ -23,6 +24,7 @@ LONGEST_BARE_STRETCH = 0.5
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 LAYERS = ("diff", "tap", "poly", "licon", "li", "nsdm", "psdm", "nwell")
+METALS = shields.STACK
 OPPOSITE = {"p": "n", "n": "p"}
 SIDES = ("bottom", "top", "left", "right")
 
@@ -111,14 +113,33 @@ class Group:
 
 
 @dataclass
+class Shield:
+    """One recorded shielded route, lengths in um."""
+
+    net: str
+    shield: str
+    metal: str
+    plate: str
+    width: float
+    space: float
+    path: list
+    openings: list
+
+    @property
+    def label(self):
+        return f"shield of {self.net}"
+
+
+@dataclass
 class Record:
-    """The rows, groups, guard rings and n-wells recorded for one cell."""
+    """The rows, groups, guard rings, n-wells and shielded routes recorded for one cell."""
 
     cell: str
     rows: list
     rings: list
     wells: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    shields: list = field(default_factory=list)
 
 
 @dataclass
@@ -133,16 +154,21 @@ class Report:
 
     def summary(self):
         rows = self.record.rows
-        counts = [
-            (len(rows), "row"),
-            (sum(len(row.devices) for row in rows), "device"),
-            (sum(len(row.dummies) for row in rows), "dummy"),
-            (len(self.record.rings), "guard ring"),
-        ]
+        counts = []
+        if rows or self.record.rings or not self.record.shields:
+            counts += [
+                (len(rows), "row"),
+                (sum(len(row.devices) for row in rows), "device"),
+                (sum(len(row.dummies) for row in rows), "dummy"),
+                (len(self.record.rings), "guard ring"),
+            ]
         if self.record.wells:
             counts.append((len(self.record.wells), "n-well"))
+        if self.record.shields:
+            counts.append((len(self.record.shields), "shielded route"))
         words = [f"{count} {name if count == 1 else plural(name)}" for count, name in counts]
-        return f"{self.record.cell}: checked {', '.join(words[:-1])} and {words[-1]}"
+        listed = f"{', '.join(words[:-1])} and {words[-1]}" if len(words) > 1 else words[0]
+        return f"{self.record.cell}: checked {listed}"
 
 
 def plural(name):
@@ -190,6 +216,11 @@ class RecordReader:
         if not isinstance(value, list):
             raise GeometryError(f"placement record {self.path} gives {where}{key} as {value!r}, not a list")
         return value
+
+    def numbers(self, value, where, count):
+        if not isinstance(value, list) or len(value) != count:
+            raise GeometryError(f"placement record {self.path} gives {where} as {value!r}, not {count} numbers")
+        return [self.checked_number(item, f"{where}[{index}]") for index, item in enumerate(value)]
 
     def box(self, mapping, key, where):
         value = self.items(mapping, key, where)
@@ -276,6 +307,10 @@ def read_record(path):
         where = f"wells[{index}]."
         wells.append(Well(reader.text(item, "net", where), reader.box(item, "box", where)))
 
+    # Read every shielded route
+    routes = [read_shield(reader, item, f"shields[{index}].")
+              for index, item in enumerate(reader.items(data, "shields", "") if "shields" in data else [])]
+
     # Gather the rows of each group, taking a row without a group as a group of its own
     groups = {}
     for index, row in enumerate(rows):
@@ -288,7 +323,45 @@ def read_record(path):
         if len(orientations) > 1:
             raise GeometryError(f"placement record {path} gives the rows of group {group.name} different "
                                 f"orientations, {' and '.join(orientations)}")
-    return Record(reader.text(data, "cell", ""), rows, rings, wells, list(groups.values()))
+    return Record(reader.text(data, "cell", ""), rows, rings, wells, list(groups.values()), routes)
+
+
+def read_shield(reader, item, where):
+    """Return one recorded shielded route, refusing a path that is no route."""
+    path = reader.path
+    metal = reader.choice(item, "metal", where, shields.ROUTE_METALS)
+    below = shields.sizes(metal).plate
+    plate = reader.text(item, "plate", where)
+    if plate != below:
+        raise GeometryError(f"placement record {path} gives {where}plate as {plate!r}, not {below}, "
+                            f"the metal below {metal}")
+    width = reader.number(item, "width", where)
+    space = reader.number(item, "space", where)
+    if width <= 0 or space <= 0:
+        raise GeometryError(f"placement record {path} gives {where} a width or space that is not positive")
+
+    # Join the segments into one path
+    points = []
+    segments = reader.items(item, "segments", where)
+    if not segments:
+        raise GeometryError(f"placement record {path} lists no segments in {where}segments")
+    for index, segment in enumerate(segments):
+        x0, y0, x1, y1 = reader.numbers(segment, f"{where}segments[{index}]", 4)
+        if points and points[-1] != (x0, y0):
+            raise GeometryError(f"placement record {path} gives {where}segments[{index}] starting at "
+                                f"({x0:g}, {y0:g}), not where the segment before ends")
+        points += [(x0, y0), (x1, y1)] if not points else [(x1, y1)]
+    openings = [tuple(reader.numbers(point, f"{where}openings[{index}]", 2))
+                for index, point in enumerate(reader.items(item, "openings", where))]
+
+    # Refuse a diagonal, a turn back or an opening off the path
+    try:
+        points = shields.route_path(points)
+        openings = shields.route_openings(points, openings)
+    except ValueError as error:
+        raise GeometryError(f"placement record {path} gives {where[:-1]} as no route, {error}") from None
+    return Shield(reader.text(item, "net", where), reader.text(item, "shield", where), metal, plate,
+                  width, space, points, openings)
 
 
 def read_cell(path, name):
@@ -322,7 +395,7 @@ class Drawing:
     def __init__(self, layout, cell):
         self.dbu = layout.dbu
         self.regions = {}
-        for name in LAYERS:
+        for name in LAYERS + METALS:
             index = layout.find_layer(*tech.layer(name))
             shapes = db.Region() if index is None else db.Region(cell.shapes(index))
             self.regions[name] = shapes.merged()
@@ -614,8 +687,8 @@ def judge(gds_path, placement_path):
     for group in record.groups:
         judge_group(drawing, group, report)
 
-    # Judge every ring
-    if not record.rings:
+    # Judge every ring, which a cell of shielded routes alone does without
+    if not record.rings and (record.rows or not record.shields):
         report.add("block has no guard ring in its record")
     enclosing = []
     for ring in record.rings:
@@ -633,7 +706,66 @@ def judge(gds_path, placement_path):
 
     # Judge the n-well around every pfet and away from every nfet
     judge_wells(drawing, record, report)
+
+    # Judge every shielded route
+    for route in record.shields:
+        judge_shield(drawing, route, report)
     return report
+
+
+def judge_shield(drawing, route, report):
+    """Judge the signal, the shield track on each side and the plate of one shielded route.
+
+    A gap is any part of a strip that its metal does not cover, however
+    short or narrow. Each shield track is judged over the metal's least
+    width next to the recorded space, and the plate under the signal, both
+    spaces and both of those widths, apart from the hole at every opening.
+    """
+    sizes = shields.sizes(route.metal)
+    half = route.width / 2
+    inner = half + route.space
+    outer = inner + sizes.least_width
+    extension = max(route.width, sizes.landing) / 2
+    metal, plate = drawing.regions[route.metal], drawing.regions[route.plate]
+
+    # Find every gap in the signal and the shield tracks
+    try:
+        strips = [
+            ("signal", band(drawing, route, -half, half, extension)),
+            ("left shield track", band(drawing, route, inner, outer, extension)),
+            ("right shield track", band(drawing, route, -outer, -inner, extension)),
+        ]
+        spaces = [("left", band(drawing, route, half, inner, extension)),
+                  ("right", band(drawing, route, -inner, -half, extension))]
+        under = band(drawing, route, -outer, outer, extension)
+    except ValueError as error:
+        raise GeometryError(f"{route.label} cannot be judged, {error}") from None
+    for name, strip in strips:
+        for gap in pieces(strip - metal, drawing):
+            report.add(f"{route.label} has a gap in its {name} on {route.metal} {gap}")
+
+    # Find metal in the space between the signal and each shield track
+    for side, strip in spaces:
+        for piece in pieces(strip & metal, drawing):
+            report.add(f"{route.label} has {route.metal} in its {side} space {piece}")
+
+    # Find every gap in the plate apart from the openings
+    openings = shields.holes(route.path, route.openings, sizes.hole, extension + sizes.plate_width)
+    under -= shields.region(openings, drawing.dbu)
+    for gap in pieces(under - plate, drawing):
+        report.add(f"{route.label} has a gap in its plate on {route.plate} {gap}")
+
+
+def band(drawing, route, near, far, extension):
+    """Return the band between two offsets from a route's path as a region."""
+    return shields.region(shields.band(route.path, near, far, extension), drawing.dbu)
+
+
+def pieces(region, drawing):
+    """Return where each piece of a region lies, left to right and bottom up."""
+    boxes = sorted((polygon.bbox() for polygon in region.merged().each()), key=lambda box: (box.left, box.bottom))
+    return [f"from ({round(box.left * drawing.dbu, 4):g}, {round(box.bottom * drawing.dbu, 4):g}) "
+            f"to ({round(box.right * drawing.dbu, 4):g}, {round(box.top * drawing.dbu, 4):g}) um" for box in boxes]
 
 
 def judge_enclosure(drawing, record, enclosing, report):
@@ -711,7 +843,8 @@ def check(gds_path, placement_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pilaster.checks.geometry",
-        description="Judge the drawn rows, dummies and guard rings of a cell against its placement record.",
+        description="Judge the drawn rows, dummies, guard rings and shielded routes of a cell against its "
+                    "placement record.",
     )
     parser.add_argument("gds", help="GDS file of the block")
     parser.add_argument("placement", help="placement record that the package wrote beside it")
