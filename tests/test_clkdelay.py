@@ -4,7 +4,9 @@ import re
 
 import pytest
 
+from pilaster import tech
 from pilaster.blocks.clkdelay import DEVICE_KEYS, PORTS, clkdelay, sizes
+from pilaster.checks.geometry import check
 from pilaster.spice import benches
 from pilaster.spice.run import SimulationError, run, schematic_deck
 
@@ -19,6 +21,9 @@ TOPOLOGY = {
     "XI2P": ("PHID", "PHIB", "VDD", "VDD", "second_p"),
     "XI2N": ("PHID", "PHIB", "VSS", "VSS", "second_n"),
 }
+
+# Ring kind that suits the units of each group
+RING_KINDS = {"nfet_01v8": ("p", "VSS"), "pfet_01v8": ("n", "VDD")}
 
 
 def delay_deck():
@@ -214,3 +219,71 @@ def test_stuck_phase_fails_the_run(tmp_path):
 
     with pytest.raises(SimulationError, match="rise_delay"):
         run(schematic_deck(delay_deck(), netlist), tmp_path, "delay")
+
+
+@pytest.fixture(scope="module")
+def drawn_delay(tmp_path_factory):
+    """Draw the clock delay once and return it with its GDS and record."""
+    folder = tmp_path_factory.mktemp("clkdelay")
+    cell = clkdelay(draw=True)
+    gds = cell.write_gds(folder / "clkdelay.gds")
+    record = cell.write_placement(folder / "clkdelay.place.json")
+    print(f"built clkdelay in {folder}")
+    return cell, gds, record
+
+
+def test_drawn_ports_on_the_edges(drawn_delay):
+    cell = drawn_delay[0]
+    left, bottom, right, top = cell.bounding_box()
+    print(f"clkdelay box ({left:g}, {bottom:g}) to ({right:g}, {top:g}) um")
+
+    # Find the pin under every label on metal
+    pins = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        texts = cell.top.shapes(cell.layout.layer(*tech.layer(f"{metal}_label")))
+        boxes = [shape.dbbox() for shape in cell.top.shapes(cell.layout.layer(*tech.layer(f"{metal}_pin"))).each()]
+        for shape in texts.each():
+            if shape.is_text():
+                point = shape.dtext.trans.disp.to_p()
+                (pins[shape.dtext.string],) = [box for box in boxes if box.contains(point)]
+    for name, pin in sorted(pins.items()):
+        print(f"port {name} pin {pin}")
+
+    # Put PHI and the supplies on the top edge and PHID on the bottom edge
+    assert sorted(pins) == sorted(PORTS)
+    for name in ("PHI", "VDD", "VSS"):
+        assert pins[name].top == pytest.approx(top), name
+    assert pins["PHID"].bottom == pytest.approx(bottom)
+
+
+def test_drawn_groups_in_their_rings(drawn_delay):
+    record = drawn_delay[0].placement
+    names = [group["name"] for group in record["groups"]]
+    print(f"groups {names}, {len(record['guard_rings'])} guard rings")
+    assert sorted(names) == sorted(name[1:] for name in TOPOLOGY)
+    assert len(record["guard_rings"]) == len(names)
+
+    # Find one ring of the suited kind in every group's box
+    for group in record["groups"]:
+        x0, y0, x1, y1 = group["box"]
+        (ring,) = [ring for ring in record["guard_rings"]
+                   if x0 <= ring["outer"][0] and y0 <= ring["outer"][1]
+                   and ring["outer"][2] <= x1 and ring["outer"][3] <= y1]
+        rows = [row for row in record["rows"] if row["group"] == group["name"]]
+        print(f"group {group['name']} in guard ring {ring['kind']} {ring['net']} {ring['outer']}")
+        assert rows
+        for row in rows:
+            assert (ring["kind"], ring["net"]) == RING_KINDS[row["unit"]["kind"]]
+
+            # Keep every unit inside the ring's hole
+            left, bottom, right, top = ring["inner"]
+            assert bottom < row["y"] and row["y"] + row["unit"]["w"] < top
+            for entry in row["devices"] + row["dummies"]:
+                assert left < entry["x"] and entry["x"] + row["unit"]["l"] < right
+
+
+def test_drawn_geometry_check_passes(drawn_delay):
+    _cell, gds, record = drawn_delay
+    findings = check(gds, record)
+    print(f"clkdelay findings {findings}")
+    assert findings == []

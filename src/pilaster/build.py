@@ -39,29 +39,20 @@ PRIMITIVES = {
 
 
 def build(out):
-    """Write the schematic, layout and placement record of every cell.
-
-    The sample-and-hold cell and the clock delay have no layout yet, so only
-    their schematics are written.
-    """
+    """Write the schematic, layout and placement record of every cell."""
     # Import the command line here, because it imports this module
     from pilaster.cli import primitive
 
     out = Path(out)
     cells = [blocks.mocd(bits=bits, unit=unit, centroid=True) for bits, unit in MOCD_UNITS.items()]
     cells += [primitive(arguments.split()) for arguments in PRIMITIVES.values()]
+    cells += [blocks.sicell(replica=MOCD_UNITS[6], draw=True), blocks.clkdelay(draw=True)]
     for cell in cells:
         print(f"build {cell.name}", flush=True)
         cell.write_spice(out / "spice" / f"{cell.name}.spice")
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_placement(out / "gds" / f"{cell.name}.place.json")
-
-    # Write the schematics of the cells without layout
-    schematics = [blocks.sicell(replica=MOCD_UNITS[6]), blocks.clkdelay()]
-    for cell in schematics:
-        print(f"build {cell.name} schematic", flush=True)
-        cell.write_spice(out / "spice" / f"{cell.name}.spice")
-    return cells + schematics
+    return cells
 
 
 def main(argv=None):

@@ -6,16 +6,18 @@ from pilaster import tech
 from pilaster.device import cuts
 
 
-def contact_column(canvas, terminal, met1_width):
+def contact_column(canvas, terminal, met1_width, count=None):
     """Put mcons along a vertical li strip and cover them with met1.
 
     The mcons keep the met1 end enclosure inside the strip's ends, so that
     the met1 stays within the li and clear of the gate contact's met1 above
-    a short diffusion.
+    a short diffusion. A count keeps only that many mcons at the strip's
+    lower end, for a terminal whose met1 must stay short.
     """
     r = tech.rules()
     cut = r["mcon.1"]
     rows = cuts(terminal.y0, terminal.y1 - terminal.y0, cut, r["mcon.2"], margin=r["met1.5"])
+    rows = rows[:count] if count else rows
     left = terminal.center_x - cut / 2
     for y0 in rows:
         canvas.box("mcon", left, y0, left + cut, y0 + cut)

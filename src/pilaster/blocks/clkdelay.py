@@ -1,6 +1,8 @@
 """Clock delay cell"""
 
+from pilaster.blocks.assembly import columns
 from pilaster.cell import Cell
+from pilaster.prims.group import Slot, check_guard, group_cell
 from pilaster.sizes import device, read
 
 PORTS = ("PHI", "PHID", "VDD", "VSS")
@@ -12,8 +14,8 @@ def sizes(path=None):
     return read("clkdelay", path)
 
 
-def clkdelay(table=None):
-    """Return the clock delay cell.
+def clkdelay(table=None, draw=False):
+    """Return the clock delay cell, drawn unless draw is false.
 
     Two inverters in series make the delayed phase PHID from PHI. The long
     channels of the first inverter set the delay at its output PHIB, and
@@ -35,4 +37,29 @@ def clkdelay(table=None):
     # Invert again into the load
     cell.add_device(p("second_p").netlist_line("I2P", "PHID", "PHIB", "VDD", "VDD"))
     cell.add_device(n("second_n").netlist_line("I2N", "PHID", "PHIB", "VSS", "VSS"))
+    if draw:
+        layout(cell, table)
     return cell
+
+
+def layout(cell, table):
+    """Draw each transistor as a group of one unit with its dummies and ring.
+
+    The nfets stand left of a met3 bus and the pfets right of it. PHI and
+    the supplies leave at the top edge and PHID at the bottom edge.
+    """
+    def group(key, kind, name, gate, drain, bulk):
+        unit = device(table, key, kind)
+        slots = [[Slot(name, name, bulk, gate, drain)]]
+        title = f"{name}: {kind} W {unit.w:g} L {unit.l:g}"
+        return group_cell(name, title, (bulk, gate, drain), unit, slots, bulk, check_guard(unit, "auto"), True,
+                          bulk_track=True)
+
+    # Draw the four groups
+    left = [group("first_n", "nfet_01v8", "I1N", "PHI", "PHIB", "VSS"),
+            group("second_n", "nfet_01v8", "I2N", "PHIB", "PHID", "VSS")]
+    right = [group("first_p", "pfet_01v8", "I1P", "PHI", "PHIB", "VDD"),
+             group("second_p", "pfet_01v8", "I2P", "PHIB", "PHID", "VDD")]
+
+    # Join them by the bus
+    columns(cell, left, right, ("PHI", "PHIB", "PHID", "VSS", "VDD"), top=("PHI", "VDD", "VSS"), bottom=("PHID",))

@@ -1,5 +1,6 @@
 """Switched-current sample-and-hold cell"""
 
+from pilaster.blocks.sicell_layout import layout
 from pilaster.cell import Cell
 from pilaster.device import Mos
 from pilaster.sizes import device, read
@@ -53,8 +54,8 @@ def capacitor_line(name, top, bottom, entry, parameters=None):
     return f"X{name} {top} {bottom} {CAPACITOR_MODEL} w={width} l={length}"
 
 
-def sicell(table=None, replica=None, compensation=None, parameters=None):
-    """Return the sample-and-hold cell.
+def sicell(table=None, replica=None, compensation=None, parameters=None, draw=False):
+    """Return the sample-and-hold cell, with its layout if draw is true.
 
     The memory pair Mm and Mo shares the hold node G. The OTA senses X
     against DUM and drives G through S2 during the window PHI. S1 steers IN
@@ -125,4 +126,12 @@ def sicell(table=None, replica=None, compensation=None, parameters=None):
     for phase in ("PHI", "PHID"):
         cell.add_device(p("inverter_p").netlist_line(f"I{phase}P", f"{phase}B", phase, "VDD", "VDD"))
         cell.add_device(n("inverter_n").netlist_line(f"I{phase}N", f"{phase}B", phase, "VSS", "VSS"))
+
+    # Draw the fixed sizes only, because a searched size has no drawing
+    if draw:
+        if parameters:
+            raise ValueError("the cell is drawn at its fixed sizes, without searched parameters")
+        if compensation != "gate":
+            raise ValueError("the layout draws Cc at G only")
+        layout(cell, table, replica)
     return cell

@@ -52,15 +52,26 @@ def check_unit(unit):
         raise ValueError(f"the unit must be a prims.Unit, not {unit!r}")
 
 
-def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
+def group_cell(name, title, ports, unit, rows, bulk, guard, dummies, bulk_track=False, order=None, widths=None,
+               light=()):
     """Draw rows of matched units with end dummies and a ring, and return the cell.
 
     rows lists the slots of each row from the bottom row up. Every unit has
     the same size and orientation. Source and drain tracks run below each
     row and gate tracks above it. A net with tracks in more than one channel
     is joined by a met3 spine right of the ring. The bulk net is the ring,
-    the dummies and, where it is also a source net, that source track.
+    the dummies and, where it is also a source net or bulk_track asks for
+    it, a track below the bottom row. The cell keeps its met2 tracks by net
+    in cell.tracks and its ring's outer box in cell.outline, for a block
+    that places it. order ranks nets within every channel, the lowest
+    rank nearest the row, so that a block can put a quiet net beside the
+    bulk track and away from a noisy one. widths narrows the current
+    tracks of nets that carry no current, so that the stubs of other nets
+    cross less of them. The source and drain terminals of nets in light
+    take one mcon at their lower end, so that little met1 stands beside a
+    neighbouring terminal.
     """
+    widths = widths or {}
     cell = Cell(name, ports, title)
     canvas = cell.canvas
     r = tech.rules()
@@ -74,6 +85,11 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
     if guard is None and dummies:
         current_nets[0] = unique(current_nets[0] + [bulk])
         gate_nets[-1] = unique(gate_nets[-1] + [bulk])
+    if guard and bulk_track:
+        current_nets[0] = unique(current_nets[0] + [bulk])
+    if order:
+        current_nets = [sorted(nets, key=lambda net: order.get(net, 0)) for nets in current_nets]
+        gate_nets = [sorted(nets, key=lambda net: order.get(net, 0)) for nets in gate_nets]
 
     # Stack the rows with a gate channel and a current channel between each pair
     ladders = []
@@ -82,7 +98,7 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
     for index, row in enumerate(rows):
         if index:
             y = ladders[-1].y + head + channel_height(gate_nets[index - 1], GATE_WIDTH)
-            y += channel_height(current_nets[index], CURRENT_WIDTH) + below_poly
+            y += channel_height(current_nets[index], CURRENT_WIDTH, widths) + below_poly
         ladder = LadderRow(unit, [(slot.name, slot.source, slot.gate, slot.drain) for slot in row])
         ladder.place(canvas, 0.0, y, dummy_count)
         ladders.append(ladder)
@@ -126,7 +142,7 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
         bottom = outer[1] if index == 0 else ladder.y - below_poly
         current = Channel(bottom, -1, TRACK_SPACE)
         for net in current_nets[index]:
-            current.add(net, CURRENT_WIDTH)
+            current.add(net, widths.get(net, CURRENT_WIDTH))
         top = outer[3] if index == len(ladders) - 1 else ladder.y + head
         gates = Channel(top, +1, TRACK_SPACE)
         for net in gate_nets[index]:
@@ -141,7 +157,7 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
             terminals = [(terminal, slot.source) for terminal in device.sources]
             terminals += [(terminal, slot.drain) for terminal in device.drains]
             for terminal, net in terminals:
-                metal = contact_column(canvas, terminal, strip)
+                metal = contact_column(canvas, terminal, strip, 1 if net in light else None)
                 current.stub(canvas, net, terminal.center_x, metal.top, width, narrow)
             metal = contact_row(canvas, device.gate)
             gates.stub(canvas, slot.gate, (device.gate.x0 + device.gate.x1) / 2, metal.bottom, GATE_WIDTH)
@@ -214,6 +230,8 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies):
         cell.placement["guard_rings"].append(ring.record(outer, inner))
     if well:
         cell.placement["wells"] = [{"net": bulk, "box": [round(value, 4) for value in well]}]
+    cell.tracks = tracks
+    cell.outline = outer
     return cell
 
 
@@ -231,6 +249,7 @@ def unique(nets):
     return seen
 
 
-def channel_height(nets, width):
+def channel_height(nets, width, widths=None):
     """Return the height of a channel of one track a net, with its spaces."""
-    return TRACK_SPACE + len(nets) * (width + TRACK_SPACE)
+    widths = widths or {}
+    return TRACK_SPACE + sum(widths.get(net, width) + TRACK_SPACE for net in nets)
