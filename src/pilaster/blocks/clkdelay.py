@@ -1,12 +1,15 @@
 """Clock delay cell"""
 
-from pilaster.blocks.assembly import columns
+from pilaster.blocks.assembly import LINE_WIDTH, PORT_LENGTH, Assembly, Bus, label_port
 from pilaster.cell import Cell
-from pilaster.prims.group import Slot, check_guard, group_cell
+from pilaster.prims.group import GATE_WIDTH, Slot, check_guard, group_cell
 from pilaster.sizes import device, read
 
 PORTS = ("PHI", "PHID", "VDD", "VSS")
 DEVICE_KEYS = ("first_n", "first_p", "second_n", "second_p")
+
+# Space between the columns and from each column to its supply line, in um
+GAP = 1.5
 
 
 def sizes(path=None):
@@ -45,7 +48,10 @@ def clkdelay(table=None, draw=False):
 def layout(cell, table):
     """Draw each transistor as a group of one unit with its dummies and ring.
 
-    The nfets stand left of a met3 bus and the pfets right of it. PHI and
+    The second inverter stands in the bottom row and the first above it,
+    the nfets left and the pfets right. Each first group sits on the second
+    group below it, so that its PHIB drain track lies on that group's PHIB
+    gate track, and PHIB crosses the gap between the columns once. PHI and
     the supplies leave at the top edge and PHID at the bottom edge.
     """
     def group(key, kind, name, gate, drain, bulk):
@@ -53,13 +59,46 @@ def layout(cell, table):
         slots = [[Slot(name, name, bulk, gate, drain)]]
         title = f"{name}: {kind} W {unit.w:g} L {unit.l:g}"
         return group_cell(name, title, (bulk, gate, drain), unit, slots, bulk, check_guard(unit, "auto"), True,
-                          bulk_track=True)
+                          bulk_track=True, widths={"PHIB": GATE_WIDTH})
 
-    # Draw the four groups
-    left = [group("first_n", "nfet_01v8", "I1N", "PHI", "PHIB", "VSS"),
-            group("second_n", "nfet_01v8", "I2N", "PHIB", "PHID", "VSS")]
-    right = [group("first_p", "pfet_01v8", "I1P", "PHI", "PHIB", "VDD"),
-             group("second_p", "pfet_01v8", "I2P", "PHIB", "PHID", "VDD")]
+    def stack(lower, upper, x):
+        """Place upper at x with its PHIB track on the PHIB track of lower."""
+        offset = upper.tracks["PHIB"][0].y0 - upper.bounding_box()[1]
+        return assembly.place(upper, x, lower.tracks["PHIB"][0].y0 - offset)
 
-    # Join them by the bus
-    columns(cell, left, right, ("PHI", "PHIB", "PHID", "VSS", "VDD"), top=("PHI", "VDD", "VSS"), bottom=("PHID",))
+    # Stand the nfets left and the pfets right
+    assembly = Assembly(cell)
+    second_n = assembly.place(group("second_n", "nfet_01v8", "I2N", "PHIB", "PHID", "VSS"), 0.0, 0.0)
+    first_n = stack(second_n, group("first_n", "nfet_01v8", "I1N", "PHI", "PHIB", "VSS"), 0.0)
+    middle = max(second_n.box[2], first_n.box[2]) + GAP / 2
+    second_p = assembly.place(group("second_p", "pfet_01v8", "I2P", "PHIB", "PHID", "VDD"), middle + GAP / 2, 0.0)
+    first_p = stack(second_p, group("first_p", "pfet_01v8", "I1P", "PHI", "PHIB", "VDD"), middle + GAP / 2)
+
+    # Join PHIB by a met2 strap in the gap
+    canvas = cell.canvas
+    left, right = first_n.tracks["PHIB"][0], first_p.tracks["PHIB"][0]
+    strap = middle - GAP / 4
+    canvas.box("met2", left.x1, left.y0, strap + GATE_WIDTH, left.y1)
+    canvas.box("met2", strap, right.y0, right.x0, right.y1)
+    canvas.box("met2", strap, min(left.y0, right.y0), strap + GATE_WIDTH, max(left.y1, right.y1))
+
+    # Open a met3 line for each port, PHID and PHI in the gap and each supply beside its column
+    boxes = [part.box for part in assembly.parts.values()]
+    right_edge = max(box[2] for box in boxes)
+    low = min(box[1] for box in boxes) - GAP
+    high = max(box[3] for box in boxes) + GAP
+    lines = {"PHID": (middle, (second_n, second_p), low), "PHI": (middle + GAP / 4, (first_n, first_p), high),
+             "VSS": (-GAP, (second_n, first_n), high), "VDD": (right_edge + GAP, (second_p, first_p), high)}
+    for net, (x, parts, edge) in lines.items():
+        bus = Bus(x - LINE_WIDTH / 2, (net,))
+
+        # Tap both tracks, since a tap's met2 also covers a track on the far side of the line
+        for part in parts:
+            bus.tap(canvas, part.tracks[net][0])
+
+        # Run the line to its edge and pin it there
+        bus.reach_to(net, edge)
+        bus.draw(canvas)
+        x0, x1 = bus.lines[net]
+        inward = PORT_LENGTH if edge == low else -PORT_LENGTH
+        label_port(canvas, "met3", net, (x0, edge, x1, edge + inward))
