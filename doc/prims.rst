@@ -111,8 +111,8 @@ The command line does the same and runs the geometry check on what it drew.
      - Meaning
      - Default
    * - ``--unit DEVICE:W=w,L=l``
-     - unit device and its size in um, with an optional ``NF=n`` for a unit of n fingers
-     - required
+     - mirror and pair only, unit device and its size in um, with an optional ``NF=n`` for a unit of n fingers
+     - required for a mirror or pair
    * - ``--ratio M:N``
      - mirror only, reference units to output units
      - required for a mirror
@@ -131,6 +131,12 @@ The command line does the same and runs the geometry check on what it drew.
    * - ``--well NET``
      - pfet pair only, the net of the n-well and the ring
      - VDD
+   * - ``--w W``, ``--l L``
+     - mim only, capm width and length in um
+     - required for a mim
+   * - ``--length L``, ``--metal METAL``, ``--bends N``
+     - shield only, see the section on the shielded route
+     - see that section
    * - ``--out DIR``
      - folder for the views, made if it does not exist
      - the current folder
@@ -159,6 +165,8 @@ The check of doc/mocd.rst judges the primitives too, with the rows of a group re
      - a closed ring of the right kind, p+ around nfets and n+ around pfets, encloses every unit, with contacts on every side
    * - N-well
      - every pfet diffusion lies in drawn n-well with at least 0.18 um of enclosure (diff/tap.8), the tap of every n ring with at least 0.18 um (diff/tap.10), and no nfet diffusion lies in n-well
+   * - Shield
+     - every recorded shielded route has its signal, both shield tracks and the plate below drawn without a gap, apart from the recorded openings
 
 The user's mirror, signed off
 -----------------------------
@@ -225,7 +233,7 @@ The printed sigma is 1.01 times the hand calculation. ``make check`` compares th
 MIM capacitor
 -------------
 
-``prims.Capacitor(w, l)`` draws the kit's sky130_fd_pr__cap_mim_m3_1 in the package's own geometry. Capm of width W along x and length L along y lies on a met3 bottom plate, and a via3 array at the least pitch joins it to a met4 top plate of the same size. You give W and L in um, at least 1 um (capm.1) and on the 0.005 um grid. Magic extracts the device with the drawn W and L, and the sample-and-hold cell's Miller capacitor is one of W 14 and L 14.
+``prims.Capacitor(w, l)`` draws the kit's sky130_fd_pr__cap_mim_m3_1 in the package's own geometry. Capm of width W along x and length L along y lies on a met3 bottom plate, and a via3 array at the least pitch joins it to a met4 top plate of the same size. You give W and L in um, at least 1 um (capm.1) and on the 0.005 um grid. Magic extracts the device with the drawn W and L, and the sample-and-hold cell's Miller capacitor is one of W 15 and L 15.
 
 .. list-table::
    :header-rows: 1

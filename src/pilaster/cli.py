@@ -142,9 +142,9 @@ def write_views(cell, out, paths, judged=True):
     left, bottom, right, top = cell.bounding_box()
     print(f"{cell.name} size {right - left:.3f} x {top - bottom:.3f} um")
 
-    # Leave a cell without matched rows to DRC, because the geometry check judges rows and rings only
+    # Leave a capacitor to DRC, because the geometry check has no rule for one
     if not judged:
-        print(f"geometry check not run, {cell.name} has no matched rows or rings, run DRC on it")
+        print(f"geometry check not run, {cell.name} has no matched rows, rings or shields, run DRC on it")
         return 0
 
     # Check the drawn geometry
