@@ -3,7 +3,7 @@ Design review
 
 The plan of the tap bank was reviewed before any design work began, and its changed plan was reviewed again after the first block. The tables below list each finding, the case that failed, the fix, and the test or run that covers it. Use them to see which check guards a fix before you change the part it belongs to.
 
-The MOCD is built. ``mocd6`` and the seven-bit ``mocd7`` have their ``ladder`` and ``ladder7`` benches with INL and DNL, their sign-off of DRC, LVS and extraction, the centroid order of the ladder row, the geometry check and the three planted faults ``dummy_missing``, ``guard_missing`` and ``ladder_unit_widened``. The sample-and-hold cell ``sicell`` and its clock delay ``clkdelay`` exist as schematics with their ``loop``, ``clocking`` and ``delay`` benches. The unit-array mirror and the common-centroid pair are built as primitives, and the user's ``mirror`` and ``pair`` cells pass the sign-off. The layouts of the cell and the clock delay, the ``fir``, ``edges`` and ``interface`` benches, the bank ``fir4``, the bias and VB block and the crossings study are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
+The MOCD is built. ``mocd6`` and the seven-bit ``mocd7`` have their ``ladder`` and ``ladder7`` benches with INL and DNL, their sign-off of DRC, LVS and extraction, the centroid order of the ladder row, the geometry check and the three planted faults ``dummy_missing``, ``guard_missing`` and ``ladder_unit_widened``. The sample-and-hold cell ``sicell`` and its clock delay ``clkdelay`` exist as schematics with their ``loop``, ``clocking`` and ``delay`` benches. The unit-array mirror and the common-centroid pair are built as primitives, and the user's ``mirror`` and ``pair`` cells pass the sign-off. The MIM capacitor and the shielded route are built as primitives, and the cell and the clock delay are drawn from them and signed off after extraction, with the faults ``pair_missized`` and ``hold_shorted``. The cell at the crossing of ss, -40 C and 1.62 V is studied. The ``fir``, ``edges`` and ``interface`` benches, the bank ``fir4``, the bias and VB block and the other crossings are not built yet. Where a finding is covered by one of them, the table names the part whose issue adds the covering test, and the finding stays open until that issue closes.
 
 Findings of the first review
 ----------------------------
@@ -139,7 +139,7 @@ DR10 and DR11 are the two cases of the second review in the section above, cases
      - medium
      - The headroom is computed at D and at Y. S3 and S3r are made wide enough for a Ron under 0.5 kOhm, and the pair sizing of DR12 holds at ss, 125 C.
      - The sample-and-hold cell's issue. Its user guide gives both headrooms from an operating point at ss, 125 C at +ifs, and the ``held_gain`` row shows any compression at +ifs.
-     - met on the schematic. D and Y keep 0.204 and 0.205 V above the pair's saturation voltage at ss 125 C at +ifs, from ``python3 -m pilaster.char.budget``
+     - met after extraction. D and Y keep 0.204 V above the pair's saturation voltage at ss 125 C at +ifs in hold, from the extracted ``clocking`` run of ``signoff run signoff/fir4.toml`` at the commit that drew the layout and the saturation voltage of ``python3 -m pilaster.char.budget``. On the schematic they keep 0.204 and 0.205 V
    * - DR15
      - X sits (V_G - V_O0)/A1 away from DUM in the window and at the potential of node A in hold. With about 0.15 V of swing on G over full scale and an OTA gain of 60, that step differs by 2.5 mV between +ifs and -ifs, a held gain error of 0.49 to 0.73 % with no mismatch at all. A 50 mV difference between V_G(J) and V_O0 adds 32 to 48 nA of offset to a cell. The Ron of two W 1 switches differs by 2.1 % sigma, so what DR11 leaves is 0.21 to 0.69 % at 3 sigma rather than 0.1 %.
      - medium
@@ -184,7 +184,7 @@ One fresh reviewer read the requirements and the plan after the cell's schematic
      - not a fault
      - None. The sign-off runs the cell's rows at the locked corners, which take ss with high and ff with low resistance and capacitance, and the sizer swaps the kit's nominal resistor and capacitor files for the same levels. The landed figures already hold at those corners. The layout's extraction has 3.7 degrees of phase margin to spend.
      - ``loop_margin/schematic`` and ``cell_settling/schematic`` in every sign-off run, at the locked corners. The cell's layout issue, the same rows after extraction.
-     - held on the schematic. The layout is not drawn yet
+     - held on the schematic. After extraction the margin took 9 degrees in the first layout, and Cc of 15 um restores the row with 0.7 degrees to spare at ff -40 C
    * - DR19
      - With the plan's bound of 3 minutes for an extracted bank run, the ``fir`` bench at six points and a 30-sample draw of weights, offset and settling make 36 runs, 108 core-minutes or 54 minutes on two cores, before the cell's draws, the rival cell, the faults, DRC, LVS and extraction.
      - high
@@ -195,8 +195,8 @@ One fresh reviewer read the requirements and the plan after the cell's schematic
      - The primitive table drew Jm and Jo with the unit-array mirror, whose reference is diode-connected. Jm as that reference ties D to VBP at about 1 V instead of about 0.33 V, and a separate diode in each cell would split the bias block's current over five diodes or add 128 uA.
      - medium
      - Jm and Jo are drawn as a common-centroid pair with both gates on VBP and no diode. The unit-array mirror serves the bias block and the user's mirror.
-     - ``prims.Pair``, whose gates and drains are free (``tests/test_prims.py``). The cell's layout issue, Jm and Jo drawn with it.
-     - primitive built. The cell's layout is not drawn yet
+     - ``prims.Pair``, whose gates and drains are free (``tests/test_prims.py``). The cell's ``sources`` group, Jm and Jo in the pair's order with both gates on VBP, which LVS matches to the schematic.
+     - met. The cell's layout draws Jm and Jo as a common-centroid pair without a diode, and ``signoff run signoff/fir4.toml`` passes its LVS
    * - DR21
      - VBP carries about 2.3 pF of gates, and a quarter-size diode gives it a recovery time constant of about 24 ns. About half of a 100 mV drain kick through the J sources' overlap is still on VBP at the read 15 ns later, about 30 nA a cell, and 1 fF from a phase line adds about 0.58 uA at SUM for words 3F,36,2E,27.
      - medium

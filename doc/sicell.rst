@@ -1,7 +1,7 @@
 Switched-current sample-and-hold cell
 =====================================
 
-The cell ``sicell`` stores one tap's input current on the gate of a memory pair and gives it back, through the MOCD, for the three clock cycles that follow. It is the low-voltage memory cell of section III-1 of "A Programmable Low Voltage Switched-Current FIR Filter for Disk Drive Equalization", with a memory pair, a regulating OTA and Miller compensation. The clock delay cell ``clkdelay`` makes its delayed phase. Both exist as schematics. Their layouts come with the next issue.
+The cell ``sicell`` stores one tap's input current on the gate of a memory pair and gives it back, through the MOCD, for the three clock cycles that follow. It is the low-voltage memory cell of section III-1 of "A Programmable Low Voltage Switched-Current FIR Filter for Disk Drive Equalization", with a memory pair, a regulating OTA and Miller compensation. The clock delay cell ``clkdelay`` makes its delayed phase. The package draws both from its primitives, and the sign-off judges their rows on the extracted netlists.
 
 Design
 ------
@@ -63,7 +63,7 @@ The OTA senses DUM, never VB, so a shift of SUM and DUM together moves X with th
      - OTA mirror load
    * - CC
      - sky130_fd_pr__cap_mim_m3_1
-     - W 14 L 14
+     - W 15 L 15
      - Miller capacitor from G to Z
    * - RC
      - nfet_01v8
@@ -160,83 +160,241 @@ The ``clocking`` bench runs twelve frames of 200 ns at ``{fclk}`` with OUT feedi
 Results
 -------
 
-These figures come from ``signoff run signoff/fir4.toml`` at the commit that added this guide, on the schematic. The corners are the specification's, tt, ss with high and ff with low resistance and capacitance.
+These figures come from ``signoff run signoff/fir4.toml`` at the commit that drew the layout, on the extracted netlist, and from ``signoff sim signoff/fir4.toml loop`` and ``clocking`` with ``--schematic --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same sizes. The corners are the specification's, tt, ss with high and ff with low resistance and capacitance. Each cell gives the schematic figure, then the extracted one.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Phase margin (deg)
-     - Unity gain (MHz)
      - Held gain error (%)
      - Settling (%)
      - Offset, delayed (nA)
      - Offset, conventional (nA)
-     - Common shift (nA/mV)
    * - tt -40 C
-     - 65.7
-     - 42.0
-     - 0.17
-     - 0.037
-     - 5.6
-     - 18.3
-     - 0.82
+     - 70.0, 62.5
+     - 0.16, 0.83
+     - 0.006, 0.067
+     - 16.7, -45.8
+     - 25.5, -45.8
    * - tt 125 C
-     - 70.5
-     - 29.0
-     - 0.26
-     - 0.014
-     - 6.9
-     - 11.8
-     - 0.04
+     - 74.6, 67.4
+     - 0.24, 0.69
+     - 0.082, 0.31
+     - 18.5, -11.0
+     - 20.4, -11.0
    * - ss -40 C
-     - 73.4
-     - 38.0
-     - 0.18
-     - 0.015
-     - 33.9
-     - 41.7
-     - -0.12
+     - 77.5, 70.0
+     - 0.15, 0.85
+     - 0.029, 0.006
+     - 37.7, -26.7
+     - 43.8, -28.9
    * - ss 125 C
-     - 79.0
-     - 26.5
-     - 0.24
-     - 0.215
-     - 32.8
-     - 35.2
-     - -0.08
+     - 82.8, 75.7
+     - 0.25, 0.70
+     - 0.68, 0.46
+     - 36.5, 3.9
+     - 41.2, 1.9
    * - ff -40 C
-     - 58.7
-     - 46.9
-     - 0.26
-     - 0.024
-     - -43.4
-     - -23.9
-     - 3.99
+     - 63.3, 55.7
+     - 0.21, 0.85
+     - 0.004, 0.21
+     - -40.3, -72.1
+     - -12.3, -72.0
    * - ff 125 C
-     - 62.9
-     - 32.2
-     - 0.28
-     - 0.082
-     - -25.9
-     - -26.2
-     - -0.04
+     - 67.3, 59.9
+     - 0.25, 0.87
+     - 0.017, 1.05
+     - -13.0, -31.0
+     - -13.4, -37.8
    * - Row
      - at least 55
-     -
      - at most 0.5
-     - at most 0.5, 0.25 aimed
-     -
+     - at most 0.5
      -
      -
 
-The phase margin and unity gain are those of the worse of +ifs and -ifs, always -ifs here. The held gain error is negative at every corner. The delayed phase gives no clear gain over conventional clocking on the cell alone. Its purpose is to keep the charge that S1, S3 and the MOCD release off G, and the bank's ``fir`` bench shows it with Sd and the word gating.
+After extraction the phase margin holds at every corner. The held gain error misses its row at every corner, and settling misses it at ff 125 C on the falling step. Both stay on the pending list, and the section on extraction below gives the cause and what was tried. The held gain error is negative everywhere. The phase margin is that of the worse of +ifs and -ifs, always -ifs.
 
-The delay of ``clkdelay`` into the bank's load, from the ``delay`` bench, lies between 0.29 ns at ff -40 C and 0.48 ns at ss 125 C for both edges.
+Under a draw of 30 mismatch samples at tt 27 C after extraction, the held gain error has a sigma of 0.84 % and the delayed offset a sigma of 617 nA. Both miss their aims of 0.35 % and 42 nA by far. The memory pair dominates both, as the plan's feasibility study found.
 
-Under a draw of 30 mismatch samples at tt 27 C the held gain error has a sigma of 1.27 % and the delayed offset a sigma of 680 nA, about a mean of 245 nA. Both miss their aims of 0.35 % and 42 nA by far. The memory pair dominates both, as the plan's feasibility study found.
+The delay of ``clkdelay`` into the bank's load, from the ``delay`` bench, lies between 0.29 ns and 0.48 ns on the schematic and between 0.41 ns at ff -40 C and 0.75 ns at ss 125 C after extraction, for both edges.
 
 Held at +ifs, the loop acquires from G at 0 V within two windows at every corner, from ``python3 -m pilaster.char.acquisition`` on the kit's ``.lib`` sections. From G at VDD it needs three, one more than the plan allows. The OTA's tail of 16 uA slews G and Cc down at about 21 mV per ns, so the first window ends with G still far above its value. The case is listed as a miss.
+
+Layout
+------
+
+.. image:: sicell.png
+
+The cell is 73.3 um wide and 103.9 um tall, 7617 um2. Every transistor stands in a group of unit devices of one size and orientation, with a dummy at each end of every row and its own ring. The groups stand in two columns with a bus of vertical met3 lines between them, one line a net. A group's met2 tracks run on to their lines, from the left column in met2 and from the right column through a met4 strap over the other lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - Group
+     - Devices
+     - Unit (um)
+     - Ring and order
+   * - memory
+     - MM, MO, 4 units each
+     - nfet W 6 L 1
+     - p+ to VSS, ABBA over BAAB
+   * - sources
+     - JM, JO, 8 units each, gates on VBP, no diode (DR20)
+     - pfet W 6 L 2
+     - n+ to VDD, ABBAABBA over BAABBAAB
+   * - tail
+     - MT, 4 units
+     - pfet W 6 L 2
+     - n+ to VDD
+   * - input_pair
+     - MP, MN, 2 units each
+     - pfet W 8 L 1
+     - n+ and n-well on the tail node T, ABBA
+   * - load
+     - ML, MK, 2 units each
+     - nfet W 2 L 2
+     - p+ to VSS, ABBA
+   * - replica
+     - RRA, RRB
+     - nfet W 2 L 2
+     - p+ to VSS
+   * - s3
+     - S3R, S3, S3Y, 2 units each
+     - nfet W 5 L 0.15
+     - p+ to VSS, interleaved R S Y Y S R
+   * - switches
+     - S1, S2 in 2 units, S2D
+     - nfet W 1 L 0.15
+     - p+ to VSS, S1 S2 S2D S2
+   * - nulling
+     - RC
+     - nfet W 0.42 L 0.2
+     - p+ to VSS
+   * - inverters_n, inverters_p
+     - the two phase inverters
+     - nfet W 0.42, pfet W 0.84, L 0.15
+     - p+ to VSS, n+ to VDD
+
+Cc stands below the left column as the package's own MIM capacitor, 15 um by 15 um of capm with its met4 top plate on G and its met3 bottom plate on Z. Z leaves the plate through via2 in the strip below capm. G runs as a shielded route on met4 from Cc's top plate up over the memory pair to the G track of the switches, between two met4 tracks and over a met3 plate, all tied to the memory pair's VSS tracks. A via stack drops through a hole in the plate to each G track it passes. The placement record holds every group, the capacitor and the route, and the geometry check judges the dummies, units, rings, wells and the shield.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Edge
+     - Metal
+   * - IN, DUM, VSS
+     - bottom
+     - met3, the ends of their bus lines
+   * - OUT
+     - right, at the bottom corner
+     - met3, its line turned under the right column
+   * - PHI, PHID, VBP, VDD
+     - top
+     - met3, the ends of their bus lines
+
+.. image:: clkdelay.png
+
+``clkdelay`` is 21.0 um by 17.0 um, 356 um2. Its four transistors are groups of one unit with dummies and ring. The first inverter stands above the second, so that PHIB runs from its drains straight into the gates below. PHI, VDD and VSS leave at the top edge and PHID at the bottom edge.
+
+What changed for extraction
+---------------------------
+
+The first extraction lost about 9 degrees of phase margin and added about 1 % of held gain error. Each change below was measured on the extracted netlist by rerunning the sign-off's own run folders with parts of the netlist's coupling scaled down. The figures are those of tt -40 C for the held gain and ff -40 C for the margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Change
+     - Held gain error (%)
+     - Phase margin (deg)
+   * - First extraction
+     - -1.30
+     - 49.4
+   * - VSS between G and the drains in the memory pair's channels, G beside VSS in the switches
+     - -1.01
+     - 49.7
+   * - G nearest the switches' row on a narrow track, S2's G sides facing its dummy, one mcon on G and O
+     - -0.75
+     - 49.6, before the single mcon
+   * - VDD and VSS lines between M and O on the bus, the source track between M and O in the OTA's groups
+     - -0.88
+     - 50.7
+   * - Cc 15 um by 15 um instead of 14 um
+     - -0.83
+     - 55.7
+
+The coupling from the OTA output O to G is what costs the held gain. In hold the OTA sees the drop i R between DUM and node A, so O drifts with the held current, by about 80 mV at the read 15 ns after the window and about 300 mV by the end of the frame. About 1.2 fF from O to G carries that drift into the hold node, and most of it lies in S2's own terminals, which a short switch puts 0.3 um apart. The netlist with that coupling removed gives -0.32 to -0.57 %. A clamp on O in hold, tried on the extracted netlist, made the offset worse by more than 1 uA. A change of the cell that keeps O quiet in hold is left to the bank's issue and listed as ``pilaster:miss:hold_drift``.
+
+Cc and Rc trade the phase margin at ff -40 C against settling at ss 125 C and ff 125 C. Eleven pairs were run on the extracted netlist, and none met all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc (um), Rc L (um)
+     - Margin at ff -40 C (deg)
+     - Settling at ss 125 C (%)
+     - Settling at ff 125 C (%)
+   * - 14, 0.2
+     - 50.7
+     - 0.09
+     - 0.90
+   * - 14, 0.25
+     - 52.4
+     - 0.20
+     - 0.52
+   * - 14.5, 0.25
+     - 55.4
+     - 0.41
+     - 0.61
+   * - 14.5, 0.3
+     - 57.7
+     - 0.93
+     - 0.22
+   * - 15, 0.2, as built
+     - 55.7
+     - 0.46
+     - 1.05
+   * - 15, 0.22
+     - 56.8
+     - 0.53
+     - 0.81
+   * - 15, 0.25
+     - 57.7
+     - 0.68
+     - 0.58
+   * - 15, 0.3
+     - 60.0
+     - 1.35
+     - 0.20
+   * - 16, 0.2
+     - 60.3
+     - 1.16
+     - 0.64
+   * - 16, 0.25
+     - 62.2
+     - 1.57
+     - 0.32
+   * - 14, 0.4
+     - 59.0
+     - 1.56
+     - 0.19
+
+Apart from the built pair, these runs changed Cc and Rc in the extracted netlist without redrawing, so their wiring is that of a drawn cell with Cc of 14 um or 15 um. The built pair was drawn and signed off whole before the others ran. The pair of 14.5 um and L 0.25 misses settling by less, 0.61 % at ff 125 C, with 0.4 degrees of margin to spare, and is the next attempt. On the schematic the built pair settles to 0.68 % at ss 125 C on the rising step, above the 0.25 % that the plan aims at there.
+
+At ss 125 C and +ifs the extracted cell holds D and Y at 355.3 mV in hold, against 356.2 mV and 355.6 mV on the schematic in the same ``clocking`` run. With Mm's saturation voltage of 0.151 V at J + ifs from ``python3 -m pilaster.char.budget``, both keep 0.204 V of headroom against the 0.1 V of DR14.
+
+The delayed offset reaches -72 nA at ff -40 C after extraction. The bank's offset row leaves a cell about 60 nA, so this is listed as ``pilaster:miss:offset_budget``.
+
+At the supply crossing
+----------------------
+
+You run the cell at ss -40 C and 1.62 V, a crossing that the specification's ranges allow, with ``python3 -m pytest -m crossing tests/test_crossing.py``. The default test run leaves it out. There X at 0.40 V and the pair's 1.18 V from source to gate leave the OTA tail 0.044 V against its saturation voltage of 0.157 V, so it carries 7 uA instead of 15 uA. No size of the pair or tail and no VB from 0.38 V to 0.42 V restores its saturation. The steady frames still hold, with a held gain error of 0.23 % and settling of 0.36 %. From G at 0 V the cell needs four windows, because the slow tail lets Mm turn on only near the end of the first window. While Mm is off, D rises to VDD and turns Rc off, Cc lifts Z to 1.27 V, and Z then pulls G down by up to 0.5 V after the window closes. The loop bench cannot judge the crossing, because the OTA's common-mode gain lifts H above 1. The explicit break gives a margin of 81.6 degrees there. All three cases are listed as misses.
 
 Cc at G against Cc at O
 -----------------------
@@ -281,7 +439,7 @@ The figures per mV of OTA offset come from a run that placed a 2 mV source in se
 Budget
 ------
 
-``python3 -m pilaster.char.budget`` gives the operating points of the plan's budget items. It runs the kit's ``.lib`` sections tt, ss and ff at -40 and 125 C and tt at 27 C, with OUT into two MOCD units at 0.40 V.
+``python3 -m pilaster.char.budget`` gives the operating points of the plan's budget items. It runs the kit's ``.lib`` sections tt, ss and ff at -40 and 125 C and tt at 27 C, with OUT into two MOCD units at 0.40 V. The three rows marked on the schematic come from the ``clocking`` runs of the Results section instead.
 
 .. list-table::
    :header-rows: 1
@@ -319,17 +477,17 @@ Budget
      - tt 27 C, smallest at ff 125 C
      - 133, 107
      - 300
-   * - Injected offset, delayed
+   * - Injected offset, delayed, on the schematic
      - worst, ff -40 C
-     - -43 nA
+     - -40 nA
      - about 50 nA
-   * - Held gain error
+   * - Held gain error, on the schematic
      - worst, ff 125 C
-     - 0.28 %
+     - 0.25 %
      - 0.5 %
-   * - Common shift of SUM and DUM
-     - largest, ff -40 C
-     - 3.99 nA/mV
+   * - Common shift of SUM and DUM, on the schematic
+     - largest, tt -40 C
+     - -5.9 nA/mV
      - 0 to first order
    * - Headroom at D and at Y, +ifs
      - ss 125 C

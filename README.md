@@ -18,9 +18,9 @@ You hold SUM and DUM at the same potential VB, which is 0.40 V in the testbench,
 | VDD | 1.8 V supply, gates of the series and termination units |
 | VSS | ground, substrate and guard ring |
 
-The unit-array mirror and the common-centroid pair are primitives of their own. The mirror copies a reference current in a ratio of unit counts, with the units in a common-centroid order, and the pair gives two devices of equal fingers in one or two rows with free gates and drains. Both draw nfet_01v8 or pfet_01v8 units, with dummies at the row ends and a p+ ring to VSS for nfets or an n-well with an n+ ring for pfets. The build signs off a 1:1 nfet mirror `mirror` with its own bench and a two-row pfet pair `pair`. `doc/prims.rst` is their user guide.
+The unit-array mirror and the common-centroid pair are primitives of their own. The mirror copies a reference current in a ratio of unit counts, with the units in a common-centroid order, and the pair gives two devices of equal fingers in one or two rows with free gates and drains. Both draw nfet_01v8 or pfet_01v8 units, with dummies at the row ends and a p+ ring to VSS for nfets or an n-well with an n+ ring for pfets. The MIM capacitor draws the kit's sky130_fd_pr__cap_mim_m3_1 as capm over met3 with a met4 top plate, and the shielded route runs a signal between two grounded tracks over a grounded plate. The build signs off a 1:1 nfet mirror `mirror` with its own bench and a two-row pfet pair `pair`. `doc/prims.rst` is their user guide.
 
-The second block is `sicell`, the switched-current sample-and-hold cell that stores each tap's input sample on the gate of a memory pair, with its clock delay cell `clkdelay`. Both exist as schematics, and their benches `loop`, `clocking` and `delay` run in the sign-off. `doc/sicell.rst` is their user guide.
+The second block is `sicell`, the switched-current sample-and-hold cell that stores each tap's input sample on the gate of a memory pair, with its clock delay cell `clkdelay`. Both are drawn from the primitives, and their benches `loop`, `clocking` and `delay` run in the sign-off on the extracted netlists. `doc/sicell.rst` is their user guide.
 
 ## The Python interface
 
