@@ -10,17 +10,10 @@ from pilaster.blocks.sicell import capacitor_line
 from pilaster.cell import Cell
 from pilaster.prims.capacitor import MODEL
 
+from test_cli import run
+
 SIZES = [(1, 1), (2, 3.5), (14, 14), (30, 10), (7.35, 12.1)]
 
-
-def run(argv, capsys):
-    """Run the command in process and return its exit code, output and error lines."""
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 def boxes(cell, layer):

@@ -6,9 +6,11 @@ import math
 import klayout.db as db
 import pytest
 
-from pilaster import cli, prims, tech
+from pilaster import prims, tech
 from pilaster.checks.geometry import check
 from pilaster.prims.shield import ROUTE_METALS, sizes, staircase
+
+from test_cli import run
 
 GRID = 0.005
 
@@ -241,15 +243,6 @@ def test_narrow_signal_refuses_an_opening():
     with pytest.raises(ValueError, match="a via down from the signal needs a width of 0.33 um, not 0.3 um"):
         route.cell("shield", PATHS["straight"], openings=[(10.0, 0.0)])
 
-
-def run(argv, capsys):
-    """Run the command in process and return its exit code, output and error."""
-    try:
-        code = cli.main(argv)
-    except SystemExit as exit:
-        code = exit.code
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 @pytest.mark.parametrize("metal, bends", [("met2", 0), ("met3", 1), ("met4", 2)])
