@@ -139,7 +139,7 @@ DR10 and DR11 are the two cases of the second review in the section above, cases
      - medium
      - The headroom is computed at D and at Y. S3 and S3r are made wide enough for a Ron under 0.5 kOhm, and the pair sizing of DR12 holds at ss, 125 C.
      - The sample-and-hold cell's issue. Its user guide gives both headrooms from an operating point at ss, 125 C at +ifs, and the ``held_gain`` row shows any compression at +ifs.
-     - met after extraction. D and Y keep 0.204 V above the pair's saturation voltage at ss 125 C at +ifs in hold, from the extracted ``clocking`` run of ``signoff run signoff/fir4.toml`` at the commit that drew the layout and the saturation voltage of ``python3 -m pilaster.char.budget``. On the schematic they keep 0.204 and 0.205 V
+     - met after extraction. D and Y keep 0.204 V above the pair's saturation voltage at ss 125 C at +ifs in hold, from the extracted ``clocking`` run at ss 125 C of ``signoff run signoff/fir4.toml`` with Cc of 15 um, before the clock delay was redrawn, and the saturation voltage of ``python3 -m pilaster.char.budget``. On the schematic they keep 0.204 and 0.205 V
    * - DR15
      - X sits (V_G - V_O0)/A1 away from DUM in the window and at the potential of node A in hold. With about 0.15 V of swing on G over full scale and an OTA gain of 60, that step differs by 2.5 mV between +ifs and -ifs, a held gain error of 0.49 to 0.73 % with no mismatch at all. A 50 mV difference between V_G(J) and V_O0 adds 32 to 48 nA of offset to a cell. The Ron of two W 1 switches differs by 2.1 % sigma, so what DR11 leaves is 0.21 to 0.69 % at 3 sigma rather than 0.1 %.
      - medium

@@ -160,7 +160,7 @@ The ``clocking`` bench runs twelve frames of 200 ns at ``{fclk}`` with OUT feedi
 Results
 -------
 
-These figures come from ``signoff run signoff/fir4.toml`` at the commit that drew the layout, on the extracted netlist, and from ``signoff sim signoff/fir4.toml loop`` and ``clocking`` with ``--schematic --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same sizes. The corners are the specification's, tt, ss with high and ff with low resistance and capacitance. Each cell gives the schematic figure, then the extracted one.
+These figures come from ``signoff run signoff/fir4.toml`` in the clean-clone run of ``.ci/run`` at the commit that closed the layout's issue, on the extracted netlist, and from ``signoff sim signoff/fir4.toml loop`` and ``clocking`` with ``--schematic --corner tt,ss,ff --at temp=-40,125 --samples 0`` on the same sizes. The corners are the specification's, tt, ss with high and ff with low resistance and capacitance. Each cell gives the schematic figure, then the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -173,40 +173,40 @@ These figures come from ``signoff run signoff/fir4.toml`` at the commit that dre
      - Offset, conventional (nA)
    * - tt -40 C
      - 70.0, 62.5
-     - 0.16, 0.83
-     - 0.006, 0.067
-     - 16.7, -45.8
-     - 25.5, -45.8
+     - 0.16, 0.82
+     - 0.006, 0.075
+     - 16.7, -46.5
+     - 25.5, -45.7
    * - tt 125 C
      - 74.6, 67.4
-     - 0.24, 0.69
+     - 0.24, 0.68
      - 0.082, 0.31
-     - 18.5, -11.0
-     - 20.4, -11.0
+     - 18.5, -10.9
+     - 20.4, -13.6
    * - ss -40 C
      - 77.5, 70.0
-     - 0.15, 0.85
-     - 0.029, 0.006
-     - 37.7, -26.7
-     - 43.8, -28.9
+     - 0.15, 0.84
+     - 0.029, 0.008
+     - 37.7, -27.0
+     - 43.8, -27.7
    * - ss 125 C
      - 82.8, 75.7
-     - 0.25, 0.70
-     - 0.68, 0.46
-     - 36.5, 3.9
-     - 41.2, 1.9
+     - 0.25, 0.69
+     - 0.68, 0.44
+     - 36.5, 3.4
+     - 41.2, 1.7
    * - ff -40 C
      - 63.3, 55.7
-     - 0.21, 0.85
-     - 0.004, 0.21
-     - -40.3, -72.1
-     - -12.3, -72.0
+     - 0.21, 0.83
+     - 0.004, 0.19
+     - -40.3, -73.7
+     - -12.3, -71.8
    * - ff 125 C
      - 67.3, 59.9
-     - 0.25, 0.87
-     - 0.017, 1.05
-     - -13.0, -31.0
-     - -13.4, -37.8
+     - 0.25, 0.85
+     - 0.017, 1.01
+     - -13.0, -32.5
+     - -13.4, -37.2
    * - Row
      - at least 55
      - at most 0.5
@@ -216,7 +216,7 @@ These figures come from ``signoff run signoff/fir4.toml`` at the commit that dre
 
 After extraction the phase margin holds at every corner. The held gain error misses its row at every corner, and settling misses it at ff 125 C on the falling step. Both stay on the pending list, and the section on extraction below gives the cause and what was tried. The held gain error is negative everywhere. The phase margin is that of the worse of +ifs and -ifs, always -ifs.
 
-Under a draw of 30 mismatch samples at tt 27 C after extraction, the held gain error has a sigma of 0.84 % and the delayed offset a sigma of 617 nA. Both miss their aims of 0.35 % and 42 nA by far. The memory pair dominates both, as the plan's feasibility study found.
+Under a draw of 30 mismatch samples at tt 27 C after extraction, the held gain error has a sigma of 0.84 % and the delayed offset a sigma of 617 nA, in the same run. Both miss their aims of 0.35 % and 42 nA by far. The memory pair dominates both, as the plan's feasibility study found.
 
 The delay of ``clkdelay`` into the bank's load, from the ``delay`` bench, lies between 0.29 ns and 0.48 ns on the schematic and between 0.41 ns at ff -40 C and 0.75 ns at ss 125 C after extraction, for both edges.
 
@@ -304,7 +304,7 @@ Cc stands below the left column as the package's own MIM capacitor, 15 um by 15 
 What changed for extraction
 ---------------------------
 
-The first extraction lost about 9 degrees of phase margin and added about 1 % of held gain error. Each change below was measured on the extracted netlist by rerunning the sign-off's own run folders with parts of the netlist's coupling scaled down. The figures are those of tt -40 C for the held gain and ff -40 C for the margin.
+The first extraction lost about 9 degrees of phase margin and added about 1 % of held gain error. Each change below was measured on the extracted netlist by rerunning the sign-off's own run folders with the netlist of the changed layout, before the clock delay was redrawn, and the table's last row is that of the full sign-off at that point. The figures are those of tt -40 C for the held gain and ff -40 C for the margin.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +358,8 @@ Cc and Rc trade the phase margin at ff -40 C against settling at ss 125 C and ff
      - 0.22
    * - 15, 0.2, as built
      - 55.7
-     - 0.46
-     - 1.05
+     - 0.44
+     - 1.01
    * - 15, 0.22
      - 56.8
      - 0.53
@@ -389,7 +389,7 @@ Apart from the built pair, these runs changed Cc and Rc in the extracted netlist
 
 At ss 125 C and +ifs the extracted cell holds D and Y at 355.3 mV in hold, against 356.2 mV and 355.6 mV on the schematic in the same ``clocking`` run. With Mm's saturation voltage of 0.151 V at J + ifs from ``python3 -m pilaster.char.budget``, both keep 0.204 V of headroom against the 0.1 V of DR14.
 
-The delayed offset reaches -72 nA at ff -40 C after extraction. The bank's offset row leaves a cell about 60 nA, so this is listed as ``pilaster:miss:offset_budget``.
+The delayed offset reaches -74 nA at ff -40 C after extraction. The bank's offset row leaves a cell about 60 nA, so this is listed as ``pilaster:miss:offset_budget``.
 
 At the supply crossing
 ----------------------
