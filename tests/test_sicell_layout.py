@@ -1,8 +1,6 @@
 """Sample-and-hold cell layout tests"""
 
 import copy
-import json
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -11,6 +9,8 @@ from pilaster import blocks, build, tech
 from pilaster.blocks.sicell import PORTS, sizes
 from pilaster.checks.geometry import check
 from pilaster.prims.shield import ShieldedRoute
+
+from test_geometry import layer_of, read_json
 
 CELL = "sicell"
 GROUPS = ["memory", "switches", "s3", "replica", "nulling", "inverters_n", "sources", "tail", "input_pair", "load",
@@ -39,14 +39,6 @@ def read_layout(path):
     layout = db.Layout()
     layout.read(str(path))
     return layout, layout.cell(CELL)
-
-
-def layer_of(layout, name):
-    return layout.layer(*tech.layer(name))
-
-
-def read_json(path):
-    return json.loads(Path(path).read_text())
 
 
 def write_case(tmp_path, layout):

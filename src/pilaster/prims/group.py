@@ -62,8 +62,7 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies, bulk_track=
     is joined by a met3 spine right of the ring. The bulk net is the ring,
     the dummies and, where it is also a source net or bulk_track asks for
     it, a track below the bottom row. The cell keeps its met2 tracks by net
-    in cell.tracks and its ring's outer box in cell.outline, for a block
-    that places it. order ranks nets within every channel, the lowest
+    in cell.tracks, for a block that places it. order ranks nets within every channel, the lowest
     rank nearest the row, so that a block can put a quiet net beside the
     bulk track and away from a noisy one. widths narrows the current
     tracks of nets that carry no current, so that the stubs of other nets
@@ -231,7 +230,6 @@ def group_cell(name, title, ports, unit, rows, bulk, guard, dummies, bulk_track=
     if well:
         cell.placement["wells"] = [{"net": bulk, "box": [round(value, 4) for value in well]}]
     cell.tracks = tracks
-    cell.outline = outer
     return cell
 
 
