@@ -119,9 +119,9 @@ You use the cell in this order in each frame of four clock cycles.
      - PHI rises, S2 closes
    * - 1.3 to 1.5 ns
      - PHID rises, S1 steers IN into X, S3 lets go of A
-   * - 35 ns
+   * - 40 ns
      - PHI falls, S2 opens and G is held
-   * - 35.3 to 35.5 ns
+   * - 40.3 to 40.5 ns
      - PHID falls, S1 opens, S3 ties A to DUM
    * - 50, 100, 150, 200 ns
      - read instants of the held output
@@ -215,6 +215,8 @@ These figures come from ``signoff run signoff/fir4.toml`` in the clean-clone run
      -
 
 After extraction the phase margin holds at every corner. The held gain error misses its row at every corner, and settling misses it at ff 125 C on the falling step. Both stay on the pending list, and the section on extraction below gives the cause and what was tried. The held gain error is negative everywhere. The phase margin is that of the worse of +ifs and -ifs, always -ifs.
+
+The bank's issue moved the window's close from 35 ns to 40 ns of the cycle, and ``fir4.rst`` gives the reason. The table above keeps the figures of the 35 ns window. With the 40 ns window, a full ``signoff run signoff/fir4.toml`` in the main checkout on the bank's final sizes reads these after extraction. The phase margin is unchanged, 55.7 to 75.7 degrees, because the ``loop`` bench holds the window open. The held gain error is 0.58 to 0.78 %, still over its row. Settling is at most 0.18 %, at ss 125 C, so ``cell_settling`` is met. The delayed offset is -118 to -22 nA and the conventional one -116 to -25 nA, both largest at ff -40 C. Under the draw of 30 samples at tt the sigmas are 0.84 % and 612 nA.
 
 Under a draw of 30 mismatch samples at tt 27 C after extraction, the held gain error has a sigma of 0.84 % and the delayed offset a sigma of 617 nA, in the same run. Both miss their aims of 0.35 % and 42 nA by far. The memory pair dominates both, as the plan's feasibility study found.
 

@@ -29,7 +29,7 @@ def test_committed_deck_is_generated(name, bits):
     assert f".include ../build/spice/mocd{bits}.spice" in text.splitlines()
 
 
-@pytest.mark.parametrize("name", ["clocking.sp", "delay.sp", "loop.sp"])
+@pytest.mark.parametrize("name", ["clocking.sp", "delay.sp", "loop.sp", "fir.sp", "edges.sp", "interface.sp"])
 def test_committed_cell_deck_is_generated(name):
     print(f"compare benches/{name} with the generator")
     assert (BENCHES / name).read_text() == benches.decks()[name], \
@@ -57,8 +57,9 @@ def test_generator_writes_every_deck(tmp_path):
     assert benches.main(["--out", str(out)]) == 0
     print(f"generator wrote {sorted(path.name for path in out.iterdir())}")
 
-    assert sorted(path.name for path in out.iterdir()) == ["clocking.sp", "delay.sp", "ladder.sp", "ladder7.sp",
-                                                           "loop.sp", "mirror.sp"]
+    assert sorted(path.name for path in out.iterdir()) == ["clocking.sp", "delay.sp", "edges.sp", "fir.sp",
+                                                           "interface.sp", "ladder.sp", "ladder7.sp", "loop.sp",
+                                                           "mirror.sp"]
     for name, text in benches.decks().items():
         assert (out / name).read_text() == text
 
@@ -97,3 +98,74 @@ def test_deck_runs_on_schematic(name, bits, tmp_path):
     assert sorted(figures) == ["dnl_lsb", "inl_lsb"]
     assert float(figures["inl_lsb"]) < SCHEMATIC_LIMIT
     assert float(figures["dnl_lsb"]) < SCHEMATIC_LIMIT
+
+
+def test_fir_schedule_places_every_impulse_and_step():
+    schedule = benches.fir_schedule()
+    levels = [level for _set, level in schedule]
+    print(f"fir schedule of {len(schedule)} cycles")
+
+    # Place one impulse in each phase of each set, a frame of zeros on each side
+    for index in range(len(benches.FIR_SETS)):
+        cycles = [cycle for cycle, (set_index, level) in enumerate(schedule) if set_index == index and level == 1
+                  and all(levels[other] == 0 for other in range(cycle - 4, cycle + 4) if other != cycle)]
+        assert sorted(cycle % 4 for cycle in cycles) == [0, 1, 2, 3]
+
+    # Step every cell up and down in the first set, frame-aligned
+    steps = [cycle for cycle, (set_index, level) in enumerate(schedule) if set_index == 0 and level == -1]
+    assert len(steps) == 12 and steps[0] % 4 == 0
+
+    # Open every set on zeros, the first set for five frames
+    assert levels[:benches.FIR_LEAD] == [0] * benches.FIR_LEAD and benches.FIR_LEAD >= 24
+
+
+def test_fir_deck_rotates_the_words_from_the_schedule():
+    deck = benches.fir_deck()
+
+    # Hold word 3F on MOCD 1 in the fourth cycle of the delay set, from Table I
+    source = next(line for line in deck.split("\nv") if line.startswith("w1_5 "))
+    print(f"MOCD 1 MSB source begins {source[:80]}")
+    assert source.startswith("w1_5 w1_5 0 pwl(0 {0*vdd} {3*period} {0*vdd} {3*period+100p} {1*vdd}")
+
+
+def test_conventional_copy_joins_each_delayed_phase():
+    lines = benches.conventional_copy(blocks.fir4())
+    text = "\n".join(lines)
+    print(f"conventional copy of {len(lines)} lines")
+
+    # Drop the clock delays and name the copy and its bias block apart
+    assert ".subckt fir4_conventional " in text and ".subckt fir4_conventional_bias " in text
+    tokens = {token for line in lines for token in line.split()[1:]}
+    assert "XDELAY" not in text and not tokens & {f"PHID{tap}" for tap in range(1, 5)}
+    assert "XCELL1 IN OUT1 DUM PHI1 PHI1 VBP VDD VSS sicell" in text
+    assert next(line for line in lines if line.startswith("XBLOCK")).endswith(" fir4_conventional_bias")
+
+
+def test_edges_deck_judges_steady_windows_only():
+    deck = benches.edges_deck()
+
+    # Judge frames 4 and 7, whose cells held the same level twice before
+    measured = sorted({int(line.split()[3].split("*")[0]) for line in deck.splitlines()
+                       if line.startswith("let rise_at = ")})
+    print(f"edges deck judges the handovers of cycles {measured}")
+    assert measured == [12, 13, 14, 15, 24, 25, 26, 27]
+
+
+def test_interface_deck_shifts_sum_and_dum():
+    deck = benches.interface_deck()
+    shifts = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("vsumshift", "vdumshift"))}
+    print("\n".join(shifts.values()))
+
+    # Raise SUM 0.5 mV after six frames, and both 1 mV after eight
+    assert shifts["vsumshift"].endswith("pwl(0 0m {24*period} 0m {24*period+100p} 0.5m {32*period} 0.5m "
+                                        "{32*period+100p} 1m)")
+    assert shifts["vdumshift"].endswith("pwl(0 0m {32*period} 0m {32*period+100p} 1m)")
+
+
+@pytest.mark.parametrize("name", ["clocking.sp", "fir.sp", "edges.sp", "interface.sp"])
+def test_every_window_closes_at_the_same_fraction(name):
+    deck = benches.decks()[name]
+    widths = {line.split()[8] for line in deck.splitlines() if line.startswith("vphi")}
+    print(f"{name} opens its windows with widths {widths}")
+    assert widths == {f"{{{benches.WINDOW_CLOSE:g}*period-period/50-100p}}"}
+    assert 0 < benches.WINDOW_CLOSE < benches.INPUT_CHANGE < 1

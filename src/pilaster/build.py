@@ -52,7 +52,12 @@ def build(out):
         cell.write_spice(out / "spice" / f"{cell.name}.spice")
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_placement(out / "gds" / f"{cell.name}.place.json")
-    return cells
+
+    # Write the bank's schematic alone, because its layout is not drawn yet
+    bank = blocks.fir4()
+    print(f"build {bank.name} schematic", flush=True)
+    bank.write_spice(out / "spice" / f"{bank.name}.spice")
+    return cells + [bank]
 
 
 def main(argv=None):

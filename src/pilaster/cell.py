@@ -17,6 +17,7 @@ class Cell:
         self.ports = list(ports)
         self.title = title
         self.devices = []
+        self.subcells = []
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -27,7 +28,9 @@ class Cell:
         self.devices.append(line)
 
     def spice(self):
-        return subcircuit(self.name, self.ports, self.devices, title=self.title)
+        """Return the subcircuits of the subcells, then this cell's."""
+        text = "".join(subcell.spice() + "\n" for subcell in self.subcells)
+        return text + subcircuit(self.name, self.ports, self.devices, title=self.title)
 
     def write_spice(self, path):
         path = Path(path)

@@ -8,7 +8,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from pilaster import blocks, build, prims, sizing, tech
+from pilaster import blocks, build, prims, response, sizing, tech
 from pilaster.blocks.sicell import sizes as sicell_sizes
 from pilaster.checks.geometry import GeometryError, check
 from pilaster.prims import shield
@@ -17,6 +17,7 @@ from pilaster.spice.run import SimulationError
 BITS = range(2, 9)
 DEFAULT_UNIT = "nfet_01v8:W=2,L=2"
 NUMBER = re.compile(r"\d+\.?\d*|\.\d+")
+HEXADECIMAL = re.compile(r"[0-9A-Fa-f]+")
 PRIMITIVES = ("mirror", "pair", "mim", "shield")
 
 # Options that belong to one primitive only
@@ -361,6 +362,70 @@ def size(args, argv):
     return 0
 
 
+def word_list(text, taps):
+    """Return the words of a comma-separated list of hexadecimal words, one for each tap."""
+    words = []
+    for name in (name.strip() for name in text.split(",")):
+        if not name:
+            raise InputError(f"--words {text} has an empty word")
+        if not HEXADECIMAL.fullmatch(name):
+            raise InputError(f"--words names {name}, which is not a hexadecimal word")
+        if int(name, 16) >= response.FULL_SCALE:
+            raise InputError(f"--words names {name}, which is above {response.FULL_SCALE - 1:02X}")
+        words.append(int(name, 16))
+    if len(words) != taps:
+        raise InputError(f"--words {text} gives {len(words)} words for {taps} taps")
+    if not response.comparable(words):
+        raise InputError(f"--words {text} give less than one LSB at every frequency, freqz cannot judge them")
+    return tuple(words)
+
+
+def temperature_list(text):
+    """Return the temperatures of a comma-separated list in C."""
+    temperatures = []
+    for name in (name.strip() for name in text.split(",")):
+        try:
+            value = float(name)
+        except ValueError:
+            raise InputError(f"--temps {text} has {name!r}, which is not a temperature in C") from None
+        if not math.isfinite(value):
+            raise InputError(f"--temps {text} has {name!r}, which is not a temperature in C")
+        temperatures.append(value)
+    if len(set(temperatures)) != len(temperatures):
+        raise InputError(f"--temps {text} names a temperature twice")
+    return temperatures
+
+
+def fir(args):
+    """Run the bank's impulse response at every corner, temperature and sample and compare it with freqz."""
+
+    # Validate every input before building
+    if args.taps != response.TAPS:
+        raise InputError(f"--taps {args.taps} is not a tap count of this release, which has {response.TAPS} only")
+    words = word_list(args.words, args.taps)
+    corners = corner_list(args.corners)
+    temperatures = temperature_list(args.temps)
+    if args.mc < 0:
+        raise InputError(f"--mc {args.mc} is not a whole number of samples of at least 0")
+    known = tech.model_sections()
+    for corner in corners:
+        if args.mc and f"{corner}_mm" not in known:
+            raise InputError(f"--mc {args.mc} needs the mismatch section {corner}_mm, which the kit does not have")
+        for seed in range(min(args.mc, 1) + 1):
+            response.models(corner, seed)
+    if args.jobs <= 0:
+        raise InputError(f"--jobs {args.jobs} is not a positive number of processes")
+    out = output_folder(args.out)
+    for name in response.OUTPUT_FILES:
+        if (out / name).exists() and not (out / name).is_file():
+            raise InputError(f"{out / name} exists and is not a file")
+    if (out / response.RUNS_FOLDER).exists() and not (out / response.RUNS_FOLDER).is_dir():
+        raise InputError(f"{out / response.RUNS_FOLDER} exists and is not a folder")
+
+    # Build, run and report
+    return response.respond(words, corners, temperatures, args.mc, args.fclk, args.ifs, args.jobs, out)
+
+
 def main(argv=None):
     parser = Parser(prog="pilaster", description="Matched SKY130 layout primitives and blocks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -386,17 +451,29 @@ def main(argv=None):
     search.add_argument("--space", help="search space file, by default the committed one")
     search.add_argument("--out", help="sizes file to write, by default the committed one")
     search.add_argument("--work", default="build/size/sicell", help="folder for the runs")
+    bank = commands.add_parser("fir", help="run the tap bank's impulse response and compare it with freqz")
+    bank.add_argument("--taps", type=whole_number, default=response.TAPS, help="tap count, 4 in this release")
+    bank.add_argument("--words", required=True, help="hexadecimal words h1 to h4, comma separated, each 00 to 3F")
+    bank.add_argument("--corners", default=",".join(response.DEFAULT_CORNERS), help="model corners of the kit")
+    bank.add_argument("--temps", default=",".join(f"{value:g}" for value in response.DEFAULT_TEMPERATURES),
+                      help="temperatures in C, comma separated, as --temps=-40,125 for a leading minus")
+    bank.add_argument("--mc", type=whole_number, default=0, help="mismatch samples at each corner and temperature")
+    bank.add_argument("--fclk", type=positive_number, default=20e6, help="clock frequency in Hz")
+    bank.add_argument("--ifs", type=positive_number, default=10e-6, help="full-scale input current in A")
+    bank.add_argument("--jobs", type=whole_number, default=os.cpu_count() or 1, help="ngspice processes at once")
+    bank.add_argument("--out", default="build/fir", help="folder for the netlist, runs, report and plots")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
 
     # Check the kit, then run the command
     command = {"build": (make, build_all), "block": (draw, block), "prim": (shape, prim),
-               "size": (search, lambda parsed: size(parsed, argv))}
+               "size": (search, lambda parsed: size(parsed, argv)), "fir": (bank, fir)}
     subparser, function = command[args.command]
     try:
         check_kit()
         return function(args)
-    except (InputError, GeometryError, tech.KitError, sizing.SizingError, SimulationError) as error:
+    except (InputError, GeometryError, tech.KitError, sizing.SizingError, SimulationError,
+            response.ResponseError) as error:
         print(f"{subparser.prog}: error: {error}", file=sys.stderr)
         return 2
 

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import jinja2
 
+from pilaster import rotation
+from pilaster.blocks.fir4 import BITS, TAPS, fir4, word_ports
 from pilaster.blocks.sicell import bias_device, parameter_name, sizes
 from pilaster.build import PRIMITIVES
 from pilaster.prims.mirror import parse_ratio
+from pilaster.spice import subcircuit
 
 GENERATOR = "python3 -m pilaster.spice.benches"
 LADDERS = {"ladder.sp": 6, "ladder7.sp": 7}
@@ -29,15 +32,51 @@ MIRROR_REFERENCE_UA = 10
 MIRROR_STEP_V = 0.3
 
 
+# Word sets of the fir bench, h1 to h4, and the figure each one's weight error is printed as
+FIR_SETS = ((0x00, 0x00, 0x00, 0x3F), (0x3F, 0x15, 0x0B, 0x06), (0x3F, 0x36, 0x2E, 0x27))
+FIR_OUTPUT = "fir_reads.txt"
+FIR_COLUMNS = ("set", "cycle", "input", "sum", "conventional", "vbp_window", "vbp_read", "vb", "idd",
+               "h1", "h2", "h3", "h4")
+
+# Cycles of zero input before the first set's impulses, and before each later set's.
+# VB settles from 0 V in about four frames, and a cell then needs up to three
+# windows to acquire, so the first set's zero reads begin in the sixth frame.
+FIR_LEAD = 24
+FIR_SET_LEAD = 8
+
+# Input levels of every cell's steps, in units of ifs, one frame each
+FIR_STEPS = (-1, -1, 1, 1, -1)
+
+# Words and input frames of the edges bench, and the first frame it judges,
+# after VB has settled from 0 V
+EDGES_WORDS = FIR_SETS[1]
+EDGES_FRAMES = (1, 1, 1, 1, -1, -1, -1)
+EDGES_FIRST_FRAME = 3
+
+# Words, frames and shifts of the interface bench, each case (SUM mV, DUM mV,
+# frames), the first case long enough for VB to settle from 0 V
+INTERFACE_WORDS = FIR_SETS[1]
+INTERFACE_CASES = ((0, 0, 6), (0.5, 0, 2), (1, 1, 2))
+INTERFACE_OUTPUT = "interface_reads.txt"
+
+
+# Fraction of the cycle at which every window closes, and at which the input
+# changes for the cycle after, while Sd holds IN
+WINDOW_CLOSE = 0.8
+INPUT_CHANGE = 0.9
+
+
 def environment():
     """Return the environment that loads the package's templates."""
-    return jinja2.Environment(
+    environment = jinja2.Environment(
         loader=jinja2.PackageLoader("pilaster.spice", "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+    environment.globals.update(window=f"{WINDOW_CLOSE:g}", change=f"{INPUT_CHANGE:g}")
+    return environment
 
 
 def ladder_deck(bits):
@@ -91,6 +130,162 @@ def clocking_deck(table=None, schedule=CLOCKING_FRAMES, parameters=None):
         generator=GENERATOR, frames=frames, changes=changes, **bias(table, parameters))
 
 
+def impulses(taps=TAPS):
+    """Return one impulse of +ifs in each phase, each followed by taps cycles at zero."""
+    return [level for _tap in range(taps) for level in [1] + [0] * taps]
+
+
+def fir_schedule(word_sets=FIR_SETS, steps=True, taps=TAPS):
+    """Return the set index and input level of every cycle of a fir run.
+
+    Each set opens with cycles at zero, so that every cell has sampled
+    zero twice before the set's zero frame, and then places an impulse in
+    each of the four phases. With steps, the first set then gives every cell
+    the frames of FIR_STEPS and a frame at zero, through its last tap.
+    """
+    schedule = []
+    for index, _words in enumerate(word_sets):
+        lead = FIR_LEAD if index == 0 else FIR_SET_LEAD
+        levels = [0] * lead + impulses(taps)
+        if steps and index == 0:
+            levels += [level for level in FIR_STEPS for _cycle in range(taps)] + [0] * taps
+        schedule += [(index, level) for level in levels]
+    return schedule
+
+
+def stepped(values, offset="", rise="100p"):
+    """Return PWL points of a level per cycle that changes at each cycle's start, moved by an offset."""
+    points = [("0", values[0])]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            points.append((f"{{{cycle}*period{offset}}}", values[cycle - 1]))
+            points.append((f"{{{cycle}*period{offset}+{rise}}}", values[cycle]))
+    return points
+
+
+def conventional_copy(bank):
+    """Return the lines of a copy of the bank with each delayed phase joined to its phase.
+
+    The copy and its bias block take names of their own, so that they do
+    not collide with the bank's netlist, and lose their clock delays.
+    """
+    block = bank.subcells[0]
+    joined = {f"PHID{tap}": f"PHI{tap}" for tap in range(1, TAPS + 1)}
+    name = f"{bank.name}_conventional"
+    devices = []
+    for line in bank.devices:
+        if line.startswith("XDELAY"):
+            continue
+        fields = [joined.get(field, field) for field in line.split()]
+        if fields[0] == "XBLOCK":
+            fields[-1] = f"{name}_bias"
+        devices.append(" ".join(fields))
+    text = subcircuit(f"{name}_bias", block.ports, block.devices, title=f"Bias block of {name}")
+    text += subcircuit(name, bank.ports, devices, title="Copy of fir4 with each delayed phase joined to its phase")
+    return text.splitlines()
+
+
+def word_sources(word_sets, sets):
+    """Return the PWL source of every word bit, each set's words rotated through the MOCDs.
+
+    sets gives the set index of each cycle. Cycle n of a deck, counted
+    from 0, is cycle n + 1 of the rotation schedule.
+    """
+    sources = []
+    for tap in range(1, TAPS + 1):
+        held = [rotation.held_word(word_sets[index], cycle + 1, tap) for cycle, index in enumerate(sets)]
+        for port in word_ports(tap):
+            bit = int(port.rsplit("_", 1)[1])
+            values = [(word >> bit) & 1 for word in held]
+            net = port.lower()
+            points = [f"{time} {{{value}*vdd}}" for time, value in stepped(values)]
+            lines = [" ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
+            sources.append(f"v{net} {net} 0 pwl({lines[0]}" + "".join(f"\n+ {line}" for line in lines[1:]) + ")")
+    return sources
+
+
+def bank_nets():
+    """Return the phase and word nets of a bench's bank instance."""
+    return {"phase_nets": " ".join(f"phi{tap}" for tap in range(1, TAPS + 1)),
+            "word_nets": " ".join(port.lower() for tap in range(1, TAPS + 1) for port in word_ports(tap))}
+
+
+def input_source(levels):
+    """Return the input source of a level per cycle in units of ifs, stepping at INPUT_CHANGE of the cycle before."""
+    points = [f"{time} {{{value}*ifs}}" for time, value in stepped(levels, f"-{1 - INPUT_CHANGE:g}*period", "1n")]
+    lines = [" ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
+    return "iin 0 in pwl(" + lines[0] + "".join(f"\n+ {line}" for line in lines[1:]) + ")"
+
+
+def words_text(words):
+    """Return words as the hexadecimal list the documents use."""
+    return ",".join(f"{word:02X}" for word in words)
+
+
+def fir_deck(word_sets=FIR_SETS, steps=True, conventional=True, title=None):
+    """Return the fir deck of the bank for word sets of four words each.
+
+    The bench rotates each set's words through the MOCDs from the package's
+    rotation schedule, so that MOCD k holds h_j in cycle n with j = n - k + 1
+    modulo 4. Cycle n of the deck, counted from 0, is cycle n + 1 of the
+    schedule.
+    """
+    for words in word_sets:
+        if len(words) != TAPS or any(not 0 <= word < 2**BITS for word in words):
+            raise ValueError(f"each word set needs {TAPS} words of 0 to {2**BITS - 1}, not {list(words)}")
+    schedule = fir_schedule(word_sets, steps)
+    cycles = [{"index": index, "set": set_index, "level": level,
+               **{f"h{tap}": word_sets[set_index][tap - 1] for tap in range(1, TAPS + 1)}}
+              for index, (set_index, level) in enumerate(schedule)]
+
+    # Rotate the words and step the input
+    sources = word_sources(word_sets, [cycle["set"] for cycle in cycles])
+    levels = [cycle["level"] for cycle in cycles]
+    columns = [column for column in FIR_COLUMNS if conventional or column != "conventional"]
+    return environment().get_template("fir.sp.j2").render(
+        generator=GENERATOR, title=title or "impulse, step and supply run over three word sets",
+        taps=range(1, TAPS + 1), cycles=cycles, word_sources=sources, input_source=input_source(levels),
+        conventional=conventional_copy(fir4()) if conventional else None,
+        output=FIR_OUTPUT, columns=" ".join(columns), **bank_nets())
+
+
+def edges_deck(words=EDGES_WORDS, frames=EDGES_FRAMES):
+    """Return the edges deck, a frame at each input level in turn.
+
+    A window from EDGES_FIRST_FRAME on is steady when its cell samples the
+    level it held in its two windows before, so that the edges are judged
+    apart from the acquisition of a new level and from the start from the
+    initial state.
+    """
+    levels = [level for level in frames for _tap in range(TAPS)]
+    steady = [(cycle, cycle % TAPS + 1) for cycle in range(EDGES_FIRST_FRAME * TAPS, len(levels))
+              if levels[cycle] == levels[cycle - TAPS] == levels[cycle - 2 * TAPS]]
+    return environment().get_template("edges.sp.j2").render(
+        generator=GENERATOR, taps=range(1, TAPS + 1), cycles=len(levels), words=words_text(words),
+        steady=steady, windows=range(EDGES_FIRST_FRAME * TAPS, len(levels)),
+        word_sources=word_sources([words], [0] * len(levels)), input_source=input_source(levels),
+        **bank_nets())
+
+
+def interface_deck(words=INTERFACE_WORDS, cases=INTERFACE_CASES):
+    """Return the interface deck, zero input with the shifts of SUM and DUM of each case in turn."""
+    cycles = []
+    for case, (sum_mv, dum_mv, frames) in enumerate(cases):
+        cycles += [{"index": len(cycles) + index, "case": case, "sum_mv": sum_mv, "dum_mv": dum_mv}
+                   for index in range(frames * TAPS)]
+
+    def shift(key):
+        points = [f"{time} {value}m" for time, value in stepped([cycle[key] for cycle in cycles])]
+        return " ".join(points)
+
+    differential = next(sum_mv - dum_mv for sum_mv, dum_mv, _frames in cases if sum_mv != dum_mv)
+    common = next(sum_mv for sum_mv, dum_mv, _frames in cases if sum_mv == dum_mv != 0)
+    return environment().get_template("interface.sp.j2").render(
+        generator=GENERATOR, taps=range(1, TAPS + 1), cycles=cycles, words=words_text(words),
+        word_sources=word_sources([words], [0] * len(cycles)), sum_shift=shift("sum_mv"), dum_shift=shift("dum_mv"),
+        differential_mv=f"{differential:g}", common_mv=f"{common:g}", output=INTERFACE_OUTPUT, **bank_nets())
+
+
 def delay_deck():
     """Return the delay deck of the clock delay cell."""
     return environment().get_template("delay.sp.j2").render(generator=GENERATOR)
@@ -111,6 +306,9 @@ def decks():
     texts["clocking.sp"] = clocking_deck()
     texts["delay.sp"] = delay_deck()
     texts["mirror.sp"] = mirror_deck()
+    texts["fir.sp"] = fir_deck()
+    texts["edges.sp"] = edges_deck()
+    texts["interface.sp"] = interface_deck()
     return texts
 
 

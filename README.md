@@ -22,6 +22,8 @@ The unit-array mirror and the common-centroid pair are primitives of their own. 
 
 The second block is `sicell`, the switched-current sample-and-hold cell that stores each tap's input sample on the gate of a memory pair, with its clock delay cell `clkdelay`. Both are drawn from the primitives, and their benches `loop`, `clocking` and `delay` run in the sign-off on the extracted netlists. `doc/sicell.rst` is their user guide.
 
+The third block is `fir4`, the four-tap circulating tap bank. Four slices of a `sicell`, a `mocd6`, a `clkdelay` and word gating share a dump switch and a bias block that makes VBP and the 0.40 V reference VB. It exists as a schematic, and its benches `fir`, `edges` and `interface` run in the sign-off on it until its layout is drawn. `doc/fir4.rst` is its user guide.
+
 ## The Python interface
 
 You build a block from its unit device and write its views. This example draws a six-bit MOCD with units of W 1 um and L 2 um.
@@ -50,6 +52,12 @@ You size the sample-and-hold cell with one command. It searches the sizes in `sr
 
 ```sh
 pilaster size sicell --fclk 20e6 --ifs 10e-6 --trials 150 --seed 7
+```
+
+You see the bank's response to your words with one command. It runs the bank's impulse response at each corner and mismatch sample, and prints each tap's realised weight and the difference from `freqz` of your words, with plots.
+
+```sh
+pilaster fir --taps 4 --words 3F,15,0B,06 --corners tt,ss,ff --mc 30
 ```
 
 ## Set-up
