@@ -175,7 +175,7 @@ The ``edges`` bench judges the handovers of the windows whose cell samples the l
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff sim signoff/fir4.toml fir clocking --schematic --samples 0`` and ``signoff sim signoff/fir4.toml edges interface --schematic --samples 0`` on the final sizes of the bank's issue, at the specification's corners, tt, ss with high and ff with low resistance and capacitance. Every row of the bank holds at every point with every cell on its schematic. The rows themselves stay pending until the bank's layout, because the specification judges them after extraction. A full ``signoff run`` judges the ``/schematic`` items with the cells' extracted netlists inside the bank's schematic, which runs about seven times slower, and there the cells' extracted offsets of -118 to -22 nA, times the weights of 3F,36,2E,27, which add to 3.16, are expected to take the offset past its row. The pending list carries that item.
+These figures come from ``signoff sim signoff/fir4.toml fir clocking --schematic --samples 0`` and ``signoff sim signoff/fir4.toml edges interface --schematic --samples 0`` on the final sizes of the bank's issue, at the specification's corners, tt, ss with high and ff with low resistance and capacitance. Every row of the bank holds at every point with every cell on its schematic. The rows themselves stay pending until the bank's layout, because the specification judges them after extraction. The ``fir`` deck's conventional copy instantiates its own renamed schematic cells, so that the sign-off supplies no extracted cell to the deck.
 
 .. list-table::
    :header-rows: 1

@@ -129,7 +129,7 @@ def test_fir_deck_rotates_the_words_from_the_schedule():
 
 
 def test_conventional_copy_joins_each_delayed_phase():
-    lines = benches.conventional_copy(blocks.fir4())
+    lines = benches.conventional_copy(blocks.fir4(), benches.bank_cells())
     text = "\n".join(lines)
     print(f"conventional copy of {len(lines)} lines")
 
@@ -137,7 +137,12 @@ def test_conventional_copy_joins_each_delayed_phase():
     assert ".subckt fir4_conventional " in text and ".subckt fir4_conventional_bias " in text
     tokens = {token for line in lines for token in line.split()[1:]}
     assert "XDELAY" not in text and not tokens & {f"PHID{tap}" for tap in range(1, 5)}
-    assert "XCELL1 IN OUT1 DUM PHI1 PHI1 VBP VDD VSS sicell" in text
+    assert "XCELL1 IN OUT1 DUM PHI1 PHI1 VBP VDD VSS sicell_fir4_conventional" in text
+
+    # Name no cell that the sign-off would supply to the deck
+    instantiated = {line.split()[-1] for line in lines if line.startswith("X") and "=" not in line.split()[-1]}
+    assert not instantiated & {"sicell", "mocd6", "clkdelay", "fir4_bias"}
+    assert ".subckt sicell_fir4_conventional " in text and ".subckt mocd6_fir4_conventional " in text
     assert next(line for line in lines if line.startswith("XBLOCK")).endswith(" fir4_conventional_bias")
 
 

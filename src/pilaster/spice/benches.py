@@ -6,10 +6,10 @@ from pathlib import Path
 
 import jinja2
 
-from pilaster import rotation
+from pilaster import blocks, rotation
 from pilaster.blocks.fir4 import BITS, TAPS, fir4, word_ports
 from pilaster.blocks.sicell import bias_device, parameter_name, sizes
-from pilaster.build import PRIMITIVES
+from pilaster.build import MOCD_UNITS, PRIMITIVES
 from pilaster.prims.mirror import parse_ratio
 from pilaster.spice import subcircuit
 
@@ -163,26 +163,38 @@ def stepped(values, offset="", rise="100p"):
     return points
 
 
-def conventional_copy(bank):
+def conventional_copy(bank, cells):
     """Return the lines of a copy of the bank with each delayed phase joined to its phase.
 
-    The copy and its bias block take names of their own, so that they do
-    not collide with the bank's netlist, and lose their clock delays.
+    The copy, its bias block and the cells it instantiates take names of
+    their own. A copy that named the cells themselves would make the
+    sign-off supply their extracted netlists to the deck beside the
+    schematics inside the bank, two definitions of each. The copy loses its
+    clock delays. cells are the schematic cells the bank instantiates.
     """
     block = bank.subcells[0]
-    joined = {f"PHID{tap}": f"PHI{tap}" for tap in range(1, TAPS + 1)}
     name = f"{bank.name}_conventional"
+    renamed = {cell.name: f"{cell.name}_{name}" for cell in cells}
+    renamed[block.name] = f"{name}_bias"
+    joined = {f"PHID{tap}": f"PHI{tap}" for tap in range(1, TAPS + 1)}
     devices = []
     for line in bank.devices:
         if line.startswith("XDELAY"):
             continue
         fields = [joined.get(field, field) for field in line.split()]
-        if fields[0] == "XBLOCK":
-            fields[-1] = f"{name}_bias"
+        fields[-1] = renamed.get(fields[-1], fields[-1])
         devices.append(" ".join(fields))
-    text = subcircuit(f"{name}_bias", block.ports, block.devices, title=f"Bias block of {name}")
+    text = subcircuit(renamed[block.name], block.ports, block.devices, title=f"Bias block of {name}")
+    for cell in cells:
+        text += subcircuit(renamed[cell.name], cell.ports, cell.devices, title=f"{cell.name} of {name}")
     text += subcircuit(name, bank.ports, devices, title="Copy of fir4 with each delayed phase joined to its phase")
     return text.splitlines()
+
+
+def bank_cells():
+    """Return the schematic cells that the bank's copy instantiates, as the build makes them."""
+    unit = MOCD_UNITS[6]
+    return [blocks.sicell(replica=unit), blocks.mocd(bits=6, unit=unit, centroid=True)]
 
 
 def word_sources(word_sets, sets):
@@ -245,7 +257,7 @@ def fir_deck(word_sets=FIR_SETS, steps=True, conventional=True, title=None):
     return environment().get_template("fir.sp.j2").render(
         generator=GENERATOR, title=title or "impulse, step and supply run over three word sets",
         taps=range(1, TAPS + 1), cycles=cycles, word_sources=sources, input_source=input_source(levels),
-        conventional=conventional_copy(fir4()) if conventional else None,
+        conventional=conventional_copy(fir4(), bank_cells()) if conventional else None,
         output=FIR_OUTPUT, columns=" ".join(columns), **bank_nets())
 
 
