@@ -291,5 +291,11 @@ The bank's schematic changed the plan in three places, and each change went to a
      - The window closes at 40 ns and the input changes at 45 ns, which leaves the MOCD 9.6 ns after its release. The third review read this timing.
      - ``tap_settling`` on the ``fir`` bench and ``cell_settling`` on the ``clocking`` bench.
      - met on the schematic
+   * - DR34
+     - The schematic's figures hold only with ideal sources on IN and PHI. Kit buffers on PHI, capacitance on IN or extracted cells make rows miss.
+     - high
+     - None. The guide and pending list state it.
+     - none
+     - open
 
 The third review also found that the cell's settling reaches 0.66 % at ss 125 C and 1.62 V (``pilaster:miss:crossing_settling``), that the delay from PHIk to PHIDk has only 5 ps of margin at ff -40 C on the schematic, that the words change at the read instant so that a word bus running early would corrupt the read, and that the product holds neither SUM nor DUM. The guide states that the words must change after the read and that the next stage holds SUM and DUM.

@@ -51,10 +51,10 @@ A latch of two NOR gates holds the last switch on from the start of PHI3 to the 
      - 10 uA reference current into the bank
    * - IN
      - input
-     - signal current, full scale +/-10 uA, held at the potential of DUM
+     - signal current, full scale +/-10 uA, held at the potential of DUM. The figures hold with IN from an ideal current source (`Results on the schematic`_)
    * - PHI1 to PHI4
      - input
-     - sampling windows of taps 1 to 4, 1.8 V logic
+     - sampling windows of taps 1 to 4, 1.8 V logic. The figures hold with ideal ramps of 100 ps (`Results on the schematic`_)
    * - W1_5 to W4_0
      - input
      - rotated words of MOCD 1 to 4, MSB first, 1.8 V logic
@@ -175,7 +175,12 @@ The ``edges`` bench judges the handovers of the windows whose cell samples the l
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff sim signoff/fir4.toml fir clocking --schematic --samples 0`` and ``signoff sim signoff/fir4.toml edges interface --schematic --samples 0`` on the final sizes of the bank's issue, at the specification's corners, tt, ss with high and ff with low resistance and capacitance. Every row of the bank holds at every point with every cell on its schematic. The rows themselves stay pending until the bank's layout, because the specification judges them after extraction. The ``fir`` deck's conventional copy instantiates its own renamed schematic cells, so that the sign-off supplies no extracted cell to the deck.
+These figures come from ``signoff sim signoff/fir4.toml fir clocking --schematic --samples 0`` and ``signoff sim signoff/fir4.toml edges interface --schematic --samples 0`` on the final sizes of the bank's issue, at the specification's corners, tt, ss with high and ff with low resistance and capacitance. The benches drive IN from an ideal current source and PHI1 to PHI4 from ideal ramps of 100 ps, and only with those sources does every row of the bank hold at every point with every cell on its schematic.
+
+* Capacitance on IN, from the source or its wiring, lies inside the sampling cell's loop during its window. It slows the cell's settling and can make settling and the tap weights miss their rows.
+* The offset depends on the shape of the PHI edges. With PHI driven by the kit's standard-cell buffers, the schematic misses the offset row at ss -40 C for words 3F,36,2E,27.
+
+The rows themselves stay pending until the bank's layout, because the specification judges them after extraction. The ``fir`` deck's conventional copy instantiates its own renamed schematic cells, so that the sign-off supplies no extracted cell to the deck.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +330,7 @@ So you hold SUM within 30 uV of DUM on the schematic's figures, a tolerance that
 Supply current
 --------------
 
-The ``fir`` bench's ``idd_ua`` is 371.9 to 389.2 uA, 97 % of the row at ff 125 C. A copy of the bank with each part on its own supply, run with the ``edges`` bench's stimulus and averaged over its last eight cycles, splits it as below.
+The ``fir`` bench's ``idd_ua`` is 371.9 to 389.2 uA, 97 % of the row at ff 125 C. With the extracted cells and MOCDs in place of their schematics, the bank exceeds the row at ff -40 C, ff 125 C and ss 125 C. Most of the rise is in the word gating, which drives the larger gate and wiring capacitance of the extracted MOCDs. A copy of the bank with each part on its own supply, run with the ``edges`` bench's stimulus and averaged over its last eight cycles, splits it as below.
 
 .. list-table::
    :header-rows: 1
