@@ -54,7 +54,7 @@ A latch of two NOR gates holds the last switch on from the start of PHI3 to the 
      - signal current, full scale +/-10 uA, held at the potential of DUM. The figures hold with IN from an ideal current source (`Results on the schematic`_)
    * - PHI1 to PHI4
      - input
-     - sampling windows of taps 1 to 4, 1.8 V logic. The figures hold with ideal ramps of 100 ps (`Results on the schematic`_)
+     - sampling windows of taps 1 to 4, 1.8 V logic. The figures hold with the benches' ideal edges (`Results on the schematic`_)
    * - W1_5 to W4_0
      - input
      - rotated words of MOCD 1 to 4, MSB first, 1.8 V logic
@@ -330,7 +330,7 @@ So you hold SUM within 30 uV of DUM on the schematic's figures, a tolerance that
 Supply current
 --------------
 
-The ``fir`` bench's ``idd_ua`` is 371.9 to 389.2 uA, 97 % of the row at ff 125 C. With the extracted cells and MOCDs in place of their schematics, the bank exceeds the row at ff -40 C, ff 125 C and ss 125 C. Most of the rise is in the word gating, which drives the larger gate and wiring capacitance of the extracted MOCDs. A copy of the bank with each part on its own supply, run with the ``edges`` bench's stimulus and averaged over its last eight cycles, splits it as below.
+The ``fir`` bench's ``idd_ua`` is 371.9 to 389.2 uA, 97 % of the row at ff 125 C. With the extracted cells and MOCDs in place of their schematics, the bank exceeds the row at ff -40 C, ff 125 C and ss 125 C. Most of the rise is in the word gating, which drives the larger gate and wiring capacitance of the extracted MOCDs. A copy of the bank with each part on its own supply, run with the ``edges`` bench's stimulus and averaged over its last eight cycles, splits the schematic's current as below.
 
 .. list-table::
    :header-rows: 1
